@@ -1,0 +1,38 @@
+sibvref test-port buffer loop gain on the tester load
+.include $ROOT/ip/sibvref.spice
+.include $ROOT/ip/sibvref_core.spice
+.param trim_code=8 tp_on=1 tp_channel=3
+Vdd vdd 0 {vdd}
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/port_static.inc
+
+Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out vg vg tp_fb sibvref_open
+
+* Tian probe: series voltage from the buffer output to its inverting input, current into the output
+Vprobe tp_fb tp_out dc 0 ac 0
+Iprobe 0 tp_out dc 0 ac 0
+
+.control
+op
+
+* inject voltage
+alter Vprobe acmag=1
+alter Iprobe acmag=0
+ac dec 40 10 100meg
+let voltage_return = -v(tp_out)/v(tp_fb)
+
+* inject current
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 40 10 100meg
+let load_current = -i(vprobe)
+let current_return = -(1 - load_current)/load_current
+
+* write both returns for the phase-margin script
+let vr_re = real(ac1.voltage_return)
+let vr_im = imag(ac1.voltage_return)
+let cr_re = real(current_return)
+let cr_im = imag(current_return)
+wrdata loop.txt vr_re vr_im cr_re cr_im
+.endc
+.end

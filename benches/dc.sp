@@ -1,0 +1,20 @@
+sibvref operating point at the default trim code
+.include $ROOT/ip/sibvref.spice
+.include $ROOT/ip/sibvref_core.spice
+.param trim_code=8 tp_on=0 tp_channel=0
+Vdd vdd 0 {vdd}
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/port_static.inc
+
+Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
+
+.control
+op
+let error_pct = (v(vref) - 0.6) / 0.6 * 100
+let vref_mv = v(vref) * 1000
+let vtemp_mv = v(vtemp) * 1000
+echo "vref_error_pct = $&error_pct"
+echo "vref_mv = $&vref_mv"
+echo "vtemp_mv = $&vtemp_mv"
+.endc
+.end

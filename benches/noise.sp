@@ -1,0 +1,20 @@
+sibvref output noise at the default trim code
+.include $ROOT/ip/sibvref.spice
+.include $ROOT/ip/sibvref_core.spice
+.param trim_code=8 tp_on=0 tp_channel=0
+Vdd vdd 0 {vdd}
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/port_static.inc
+
+Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
+
+.control
+op
+alter Vdd acmag=1
+noise v(vref) Vdd dec 20 10 100k 1
+setplot noise2
+let vref_uv = onoise_total * 1e6
+echo "vref_uv = $&vref_uv"
+print all > shares.txt
+.endc
+.end

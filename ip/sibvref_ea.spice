@@ -1,0 +1,38 @@
+* sibvref error amplifier
+
+.subckt sibvref_ea vdd vss va vs vg vt
+
+* tail, two tail units
+XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* input pair, wells on the common source
+* gm/ID 16, 0.025 uA/um at L=4, tt; the area is set by offset, 0.86 mV sigma a device
+XMA da va tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* first-stage load
+* gm/ID 18, 0.1 uA/um at L=2, tt; weak inversion keeps o1 below the pair's source at ff 125 C
+XML1 da da vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML2 o1 da vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* second stage, same current density as the load
+XMN2 vg o1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN2B vg o1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN2C vg o1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN2D vg o1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* second-stage load, six tail units
+XMP2A vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2B vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2C vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2D vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2E vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2F vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Miller capacitor with its zero-nulling resistor
+* 2 pF sets the amplifier's gain-bandwidth near 1.3 MHz with 16 uS of input gm
+XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRZ cz o1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+
+.ends sibvref_ea

@@ -1,0 +1,1 @@
+"""sibvref measurement and model code"""

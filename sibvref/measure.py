@@ -1,0 +1,163 @@
+"""Measurements of the reference"""
+
+import cmath
+import math
+
+
+class MeasureError(ValueError):
+    """A measurement whose input is missing, garbled or out of range."""
+
+
+def _check_series(xs, ys, least=2):
+    if xs is None or ys is None:
+        raise MeasureError("missing series")
+    xs = [float(x) for x in xs]
+    ys = [float(y) for y in ys]
+    if len(xs) != len(ys):
+        raise MeasureError(f"series lengths differ: {len(xs)} and {len(ys)}")
+    if len(xs) < least:
+        raise MeasureError(f"need at least {least} points, got {len(xs)}")
+    for value in xs + ys:
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError("series holds a non-finite value")
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise MeasureError("abscissa must rise strictly")
+    return xs, ys
+
+
+def box_tc_ppm(temps, values):
+    """Box-method TC: (max - min) / (mean * temperature span), in ppm/C."""
+    temps, values = _check_series(temps, values)
+    mean = sum(values) / len(values)
+    if mean <= 0:
+        raise MeasureError("box TC needs a positive output")
+    return (max(values) - min(values)) / (mean * (temps[-1] - temps[0])) * 1e6
+
+
+def two_point_error_c(temps, ratios, low=-40.0, high=125.0):
+    """Worst temperature error of a ratio (VBE/Vref) after a two-point fit at low and high."""
+    temps, ratios = _check_series(temps, ratios)
+    try:
+        first = temps.index(float(low))
+        last = temps.index(float(high))
+    except ValueError as error:
+        raise MeasureError(f"fit points {low} and {high} C must be in the sweep") from error
+    slope = (ratios[last] - ratios[first]) / (temps[last] - temps[first])
+    if slope == 0:
+        raise MeasureError("ratio does not move with temperature")
+    worst = 0.0
+    for temp, ratio in zip(temps, ratios):
+        estimate = temps[first] + (ratio - ratios[first]) / slope
+        worst = max(worst, abs(estimate - temp))
+    return worst
+
+
+def tian_loop_gain(voltage_return, current_return):
+    """Loop gain from the two injections: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    return (voltage_return * current_return - 1) / (voltage_return + current_return + 2)
+
+
+def phase_margin(freqs, gains):
+    """Unity-gain frequency and phase margin of a loop gain T(f) whose low-frequency phase is near 0.
+
+    Returns (unity_hz, margin_deg); raises if |T| never crosses 1 or starts below it."""
+    if freqs is None or gains is None:
+        raise MeasureError("missing loop gain")
+    freqs = [float(f) for f in freqs]
+    gains = [complex(g) for g in gains]
+    if len(freqs) != len(gains) or len(freqs) < 2:
+        raise MeasureError("loop gain needs matching frequency and gain lists")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError("frequencies must rise strictly")
+    if any(cmath.isnan(g) or cmath.isinf(g) for g in gains):
+        raise MeasureError("loop gain holds a non-finite value")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("loop gain starts below unity")
+    if abs(cmath.phase(gains[0])) > math.pi / 2:
+        raise MeasureError("low-frequency loop gain is not positive: feedback sign is wrong")
+
+    # unwrap the phase from the first point
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        step -= 360 * round(step / 360)
+        phases.append(phases[-1] + step)
+
+    for index in range(1, len(freqs)):
+        before, after = abs(gains[index - 1]), abs(gains[index])
+        if before > 1 >= after:
+            share = (math.log10(before)) / (math.log10(before) - math.log10(after))
+            log_f = math.log10(freqs[index - 1]) + share * (math.log10(freqs[index]) - math.log10(freqs[index - 1]))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 10 ** log_f, 180.0 + phase
+    raise MeasureError("loop gain never falls to unity in the sweep")
+
+
+def gain_db_at(freqs, gains, target):
+    """|T| in dB at a frequency, interpolated on a log axis."""
+    freqs = [float(f) for f in freqs]
+    if not freqs or not freqs[0] <= target <= freqs[-1]:
+        raise MeasureError(f"{target} Hz is outside the sweep")
+    for index in range(1, len(freqs)):
+        if freqs[index] >= target:
+            low, high = freqs[index - 1], freqs[index]
+            share = 0.0 if high == low else (math.log10(target) - math.log10(low)) / (math.log10(high) - math.log10(low))
+            first = 20 * math.log10(abs(complex(gains[index - 1])))
+            second = 20 * math.log10(abs(complex(gains[index])))
+            return first + share * (second - first)
+    raise MeasureError("unreachable")
+
+
+def settle_time(times, values, final, tolerance, start=0.0):
+    """Time from start after which the value stays within tolerance of final for the rest of the record."""
+    times, values = _check_series(times, values)
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    if abs(values[-1] - final) > tolerance:
+        raise MeasureError("the record ends outside the band: it never settles")
+    last_out = None
+    for time, value in zip(times, values):
+        if abs(value - final) > tolerance:
+            last_out = time
+    if last_out is None:
+        return 0.0
+    return max(0.0, last_out - start)
+
+
+def pick_code(vrefs, target):
+    """Trim code whose Vref is nearest the target; on a tie the lower code wins."""
+    if not vrefs:
+        raise MeasureError("no codes to pick from")
+    best = None
+    for code, value in sorted(vrefs.items()):
+        value = float(value)
+        if math.isnan(value):
+            raise MeasureError(f"code {code} has no reading")
+        if best is None or abs(value - target) < abs(vrefs[best] - target):
+            best = code
+    return best
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file: pairs of (scale, value) columns, one pair for each name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    width = 2 * len(names)
+    columns = {name: [] for name in names}
+    scale = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: expected {width} fields, got {len(fields)}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        scale.append(numbers[0])
+        for index, name in enumerate(names):
+            columns[name].append(numbers[2 * index + 1])
+    return scale, columns

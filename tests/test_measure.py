@@ -1,0 +1,209 @@
+"""Tests of the measurement code"""
+
+import cmath
+import math
+
+import pytest
+
+from sibvref.measure import (
+    MeasureError,
+    box_tc_ppm,
+    gain_db_at,
+    phase_margin,
+    pick_code,
+    read_columns,
+    settle_time,
+    tian_loop_gain,
+    two_point_error_c,
+)
+
+
+# box TC
+def test_box_tc_of_a_straight_line():
+    temps = [-40, 0, 125]
+    values = [0.6 * (1 + 50e-6 * (t - 27)) for t in temps]
+    assert box_tc_ppm(temps, values) == pytest.approx(50, rel=0.01)
+
+
+def test_box_tc_ignores_order_of_extremes():
+    rising = box_tc_ppm([-40, 40, 125], [0.599, 0.600, 0.601])
+    falling = box_tc_ppm([-40, 40, 125], [0.601, 0.600, 0.599])
+    assert rising == pytest.approx(falling)
+    assert rising == pytest.approx(0.002 / 0.6 / 165 * 1e6)
+
+
+def test_box_tc_of_a_curve_uses_peak_and_valley():
+    temps = list(range(-40, 126, 5))
+    values = [0.6 - 1e-7 * (t - 40) ** 2 for t in temps]
+    spread = max(values) - min(values)
+    assert box_tc_ppm(temps, values) == pytest.approx(spread / (sum(values) / len(values)) / 165 * 1e6)
+
+
+@pytest.mark.parametrize("temps, values", [
+    (None, [1.0, 2.0]),
+    ([1, 2], [1.0]),
+    ([1], [1.0]),
+    ([2, 1], [1.0, 1.0]),
+    ([1, 2], [float("nan"), 1.0]),
+    ([1, 2], ["garbled", 1.0]),
+])
+def test_box_tc_refuses_bad_input(temps, values):
+    with pytest.raises((MeasureError, ValueError)):
+        box_tc_ppm(temps, values)
+
+
+# two-point temperature fit
+def test_two_point_fit_of_a_straight_ratio_has_no_error():
+    temps = list(range(-40, 126, 5))
+    ratios = [1.2 - 0.003 * t for t in temps]
+    assert two_point_error_c(temps, ratios) == pytest.approx(0, abs=1e-9)
+
+
+def test_two_point_fit_reports_the_bow_in_degrees():
+    temps = list(range(-40, 126, 5))
+    slope = -0.003
+    # a bow of 0.006 at 42.5 C is 2 C of temperature
+    ratios = [1.2 + slope * t + 0.006 * (1 - ((t - 42.5) / 82.5) ** 2) for t in temps]
+    assert two_point_error_c(temps, ratios) == pytest.approx(2.0, rel=0.02)
+
+
+def test_two_point_fit_sign_of_bow_does_not_matter():
+    temps = [-40, 40, 125]
+    up = two_point_error_c(temps, [1.0, 0.8, 0.5])
+    down = two_point_error_c(temps, [1.0, 0.7, 0.5])
+    assert up != pytest.approx(down)
+    assert up > 0 and down > 0
+
+
+def test_two_point_fit_needs_both_ends():
+    with pytest.raises(MeasureError):
+        two_point_error_c([-40, 27, 100], [1.0, 0.9, 0.8])
+
+
+def test_two_point_fit_refuses_a_flat_ratio():
+    with pytest.raises(MeasureError):
+        two_point_error_c([-40, 27, 125], [1.0, 1.0, 1.0])
+
+
+# loop gain
+def one_pole_two(freqs, dc, first, second):
+    return [dc / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in freqs]
+
+
+def test_phase_margin_of_two_poles():
+    freqs = [10 ** (k / 100) for k in range(0, 900)]
+    gains = one_pole_two(freqs, 1000, 1e3, 2e6)
+    unity, margin = phase_margin(freqs, gains)
+    # |T| = 1 where f^2 (1 + f^2/f2^2) = (1000 * 1e3)^2
+    expected_unity = math.sqrt((-(2e6 ** 2) + math.sqrt(2e6 ** 4 + 4 * 1e12 * 2e6 ** 2)) / 2)
+    expected_margin = 180 - math.degrees(math.atan(expected_unity / 1e3) + math.atan(expected_unity / 2e6))
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+def test_phase_margin_tells_a_fast_second_pole_from_a_slow_one():
+    freqs = [10 ** (k / 100) for k in range(0, 900)]
+    _, good = phase_margin(freqs, one_pole_two(freqs, 1000, 1e3, 10e6))
+    _, poor = phase_margin(freqs, one_pole_two(freqs, 1000, 1e3, 0.5e6))
+    assert good > 80 and poor < 45
+
+
+def test_phase_margin_refuses_positive_feedback():
+    freqs = [10 ** (k / 100) for k in range(0, 900)]
+    gains = [-g for g in one_pole_two(freqs, 1000, 1e3, 2e6)]
+    with pytest.raises(MeasureError):
+        phase_margin(freqs, gains)
+
+
+def test_phase_margin_refuses_a_sweep_that_never_crosses():
+    freqs = [10 ** (k / 100) for k in range(0, 300)]
+    with pytest.raises(MeasureError):
+        phase_margin(freqs, one_pole_two(freqs, 1000, 1e3, 2e6))
+
+
+def test_phase_margin_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        phase_margin([1, 2, 3], [10, complex("nan"), 0.1])
+    with pytest.raises(MeasureError):
+        phase_margin(None, None)
+
+
+def test_tian_with_an_ideal_load_is_the_voltage_return():
+    assert tian_loop_gain(100, 1e12) == pytest.approx(100, rel=1e-6)
+
+
+def test_tian_combines_both_returns():
+    # with equal returns the true loop gain is (T^2 - 1) / (2 T + 2) = (T - 1) / 2
+    assert tian_loop_gain(11, 11) == pytest.approx(5)
+
+
+def test_gain_at_one_kilohertz():
+    freqs = [10 ** (k / 100) for k in range(0, 900)]
+    gains = one_pole_two(freqs, 1000, 1e3, 2e6)
+    assert gain_db_at(freqs, gains, 1e3) == pytest.approx(20 * math.log10(1000 / math.sqrt(2)), abs=0.05)
+    with pytest.raises(MeasureError):
+        gain_db_at(freqs, gains, 1e12)
+
+
+# settling
+def test_settle_time_of_an_exponential():
+    times = [k * 1e-6 for k in range(301)]
+    values = [0.6 * (1 - math.exp(-t / 10e-6)) for t in times]
+    # within 1% after 10 us * ln(100)
+    assert settle_time(times, values, 0.6, 0.006) == pytest.approx(46e-6, abs=1.5e-6)
+
+
+def test_settle_time_counts_a_late_excursion():
+    times = [k * 1e-6 for k in range(301)]
+    values = [0.6] * 301
+    values[150] = 0.5
+    assert settle_time(times, values, 0.6, 0.006) == pytest.approx(150e-6)
+
+
+def test_settle_time_refuses_a_record_that_ends_outside():
+    times = [0, 1, 2]
+    with pytest.raises(MeasureError):
+        settle_time(times, [0, 0.3, 0.5], 0.6, 0.006)
+
+
+# tap pick
+def test_pick_code_nearest_target_either_side():
+    assert pick_code({0: 0.590, 1: 0.5995, 2: 0.6010}, 0.600) == 1
+    assert pick_code({0: 0.590, 1: 0.6011, 2: 0.5992}, 0.600) == 2
+
+
+def test_pick_code_does_not_depend_on_order():
+    readings = {5: 0.6004, 3: 0.5990, 4: 0.5997}
+    assert pick_code(readings, 0.600) == 4
+    assert pick_code(dict(reversed(list(readings.items()))), 0.600) == 4
+
+
+def test_pick_code_refuses_missing_readings():
+    with pytest.raises(MeasureError):
+        pick_code({}, 0.6)
+    with pytest.raises(MeasureError):
+        pick_code({0: float("nan")}, 0.6)
+
+
+# wrdata files
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n")
+    scale, columns = read_columns(path, ["a", "b"])
+    assert scale == [1.0, 2.0]
+    assert columns == {"a": [2.0, 4.0], "b": [3.0, 5.0]}
+
+
+def test_read_columns_refuses_garbled_files(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" 1.0 2.0 1.0\n")
+    with pytest.raises(MeasureError):
+        read_columns(path, ["a", "b"])
+    path.write_text(" 1.0 x 1.0 3.0\n")
+    with pytest.raises(MeasureError):
+        read_columns(path, ["a", "b"])
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        read_columns(path, ["a"])
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "missing.txt", ["a"])
