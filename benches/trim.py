@@ -65,9 +65,10 @@ def run(name, body):
 def main():
     # step the codes at 27 C
     print("trim: stepping 16 codes at 27 C", flush=True)
-    body = [f"set temp={TRIM_TEMP}"]
+    # reset takes the temperature back to the corner's, so set it after each reset
+    body = []
     for code in CODES:
-        body += [f"alterparam trim_code={code}", "reset", "op", f"let vref{code} = v(vref)", f'echo "vref{code} = $&vref{code}"']
+        body += [f"alterparam trim_code={code}", "reset", f"set temp={TRIM_TEMP}", "op", f"let vref{code} = v(vref)", f'echo "vref{code} = $&vref{code}"']
     codes = run("codes", "\n".join(body))
     try:
         vrefs = {code: codes[f"vref{code}"] for code in CODES}
