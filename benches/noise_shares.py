@@ -4,23 +4,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 
-ENTRY = re.compile(
-    r"^onoise_total(?:\.m\.(?P<mos>.+?)\.msky130_fd_pr__\w+"
-    r"|_q\.(?P<bjt>.+?)\.qsky130_fd_pr__[a-z0-9_]+?(?P<bjt_part>_1overf|_ib|_ic|_rb|_rc|_re)?"
-    r"|_r\.(?P<res>.+?)\.(?P<res_part>rbody|rhead)(?P<res_sub>_1overf|_thermal)?)"
-    r" = (?P<value>[-+0-9.eE]+)$"
-)
-BLOCKS = ["ea", "mirror", "diodes", "resistors", "startup", "trim", "tpmux", "tpbuf"]
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-
-def short_name(path):
-    parts = [part[1:] if part.startswith("x") else part for part in path.split(".")]
-    while parts and parts[0] in ("dut", "open", "core"):
-        parts.pop(0)
-    return parts
+from sibvref.measure import MeasureError
+from sibvref.noise import block_shares, device_powers, short_name
 
 
 def main():
@@ -31,44 +20,23 @@ def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
+            total, devices = device_powers(handle.read().splitlines())
+    except (OSError, MeasureError) as error:
         print(f"noise_shares: {error}", file=sys.stderr)
         return 1
 
-    # collect each device's integrated noise, V rms
-    devices = {}
-    total = None
-    for line in lines:
-        if line.startswith("onoise_total = "):
-            total = float(line.split("=")[1])
-            continue
-        match = ENTRY.match(line.strip())
-        if not match:
-            continue
-        if match["mos"]:
-            devices[match["mos"]] = devices.get(match["mos"], 0.0) + float(match["value"]) ** 2
-        elif match["bjt"] and not match["bjt_part"]:
-            devices[match["bjt"]] = devices.get(match["bjt"], 0.0) + float(match["value"]) ** 2
-        elif match["res"] and not match["res_sub"]:
-            devices[match["res"]] = devices.get(match["res"], 0.0) + float(match["value"]) ** 2
-    if total is None or not devices:
-        print(f"noise_shares: no integrated noise in {path}", file=sys.stderr)
-        return 1
-
-    # add up by block
-    blocks = {block: 0.0 for block in BLOCKS + ["other"]}
-    for device, power in devices.items():
-        parts = short_name(device)
-        block = parts[0] if parts and parts[0] in BLOCKS else "other"
-        blocks[block] += power
-    for block, power in blocks.items():
-        print(f"share_{block}_uv = {math.sqrt(power) * 1e6:.3f}")
-
-    # list the largest devices
+    # blocks, then the largest devices
+    for block, value in block_shares(devices).items():
+        print(f"share_{block}_uv = {value * 1e6:.3f}")
     for device, power in sorted(devices.items(), key=lambda item: -item[1])[: args.top]:
         print(f"share_{'_'.join(short_name(device))}_uv = {math.sqrt(power) * 1e6:.3f}")
-    print(f"share_sum_uv = {math.sqrt(sum(devices.values())) * 1e6:.3f}")
+
+    # the shares must add up to the total
+    summed = math.sqrt(sum(devices.values()))
+    print(f"share_sum_uv = {summed * 1e6:.3f}")
+    if abs(summed - total) > 0.02 * total:
+        print(f"noise_shares: shares add to {summed:.3e} V against a total of {total:.3e} V", file=sys.stderr)
+        return 1
     return 0
 
 

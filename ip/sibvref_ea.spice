@@ -2,9 +2,11 @@
 
 .subckt sibvref_ea vdd vss va vs vg vt
 
-* tail, two tail units
-XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail, two tail units stretched to L=4
+* The same W/L as a tail unit gives about 1 uA each, and the longer channel raises the tail's
+* output resistance, which sets the supply rejection of the mirror-loaded first stage.
+XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair, wells on the common source
 * gm/ID 16, 0.025 uA/um at L=4, tt; the area is set by offset, 0.86 mV sigma a device
@@ -29,8 +31,8 @@ XMP2E vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58
 XMP2F vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Miller capacitor with its zero-nulling resistor
-* 2 pF sets the amplifier's gain-bandwidth near 1.3 MHz with 16 uS of input gm
-XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 1.3 pF puts the loop gain above 63 dB at 1 kHz, which the supply rejection needs at ss, -40 C
+XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 XRZ cz o1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 .ends sibvref_ea

@@ -1,0 +1,55 @@
+# sibvref make targets
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+
+.PHONY: all setup test signoff netlists check-netlists gmid sweeps clean
+
+all: test
+
+# Install what the tests and the sign-off need
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
+	done
+	@test -f "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" || \
+	  { echo "setup: the sky130A kit is missing under PDK_ROOT"; exit 1; }
+
+# Unit tests of the measurement code, and the generated netlists against their scripts
+test: setup check-netlists
+	$(PYTHON) -m pytest -q tests
+
+# Every sign-off configuration, whole
+signoff: setup check-netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# Write the regular netlists again
+netlists:
+	$(PYTHON) ip/make_resistors.py
+	$(PYTHON) ip/make_switches.py ip
+
+# Fail where a committed netlist differs from what its script writes
+check-netlists:
+	@mkdir -p build/netlists
+	@$(PYTHON) ip/make_resistors.py --out build/netlists/sibvref_resistors.spice >/dev/null
+	@$(PYTHON) ip/make_switches.py build/netlists >/dev/null
+	@for cell in sibvref_resistors sibvref_trim sibvref_tpmux; do \
+	  cmp -s ip/$$cell.spice build/netlists/$$cell.spice || \
+	    { echo "check-netlists: ip/$$cell.spice differs from its generator"; exit 1; }; \
+	done
+	@echo "check-netlists: generated netlists match their scripts"
+
+# gm/ID tables of the MOSFETs used, at the three corners
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# Runs outside CI: the design-review sweeps and the corner crossings (results in doc/design_review.rst)
+sweeps: setup
+	$(PYTHON) tools/sweeps.py
+
+clean:
+	rm -rf build
