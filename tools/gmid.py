@@ -2,6 +2,7 @@
 """gm/ID tables"""
 
 import argparse
+import concurrent.futures
 import csv
 import os
 import subprocess
@@ -12,11 +13,12 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/co
 
 DEVICES = {
     "nfet_01v8": "n",
+    "nfet_01v8_lvt": "n",
     "pfet_01v8": "p",
     "pfet_01v8_lvt": "p",
 }
 CORNERS = {"tt": (27, 1.8), "ss": (-40, 1.62), "ff": (125, 1.98)}
-LENGTHS = [0.5, 1, 2, 4, 8]
+LENGTHS = [0.5, 1, 2, 3, 4, 8, 16]
 WIDTH = 4.0
 VDS = 0.6
 STEP = 0.01
@@ -46,12 +48,15 @@ wrdata {rawfile} abs(@{instance}[id]) @{instance}[gm] @{instance}[gds] @{instanc
 
 
 def sweep(device, corner, length, workdir):
+    workdir = os.path.join(workdir, f"{device}_{corner}_{length}")
+    os.makedirs(workdir)
     polarity = DEVICES[device]
     temp, _ = CORNERS[corner]
     data = os.path.join(workdir, f"{device}_{corner}_{length}.txt")
     path = os.path.join(workdir, f"{device}_{corner}_{length}.sp")
     with open(path, "w") as handle:
         handle.write(deck(device, polarity, corner, temp, length, data))
+    print(f"gmid: {device} {corner} L={length}", flush=True)
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=workdir)
     if result.returncode != 0 or not os.path.exists(data):
         sys.exit(f"gmid: ngspice failed for {device} {corner} L={length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -81,22 +86,21 @@ def sweep(device, corner, length, workdir):
 def main():
     parser = argparse.ArgumentParser(description="Write gm/ID tables of the kit's MOSFETs")
     parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    with tempfile.TemporaryDirectory() as workdir:
-        for device in DEVICES:
-            for corner in CORNERS:
-                rows = []
-                for length in LENGTHS:
-                    print(f"gmid: {device} {corner} L={length}", flush=True)
-                    rows += sweep(device, corner, length, workdir)
-                target = os.path.join(args.out, f"{device}_{corner}.csv")
-                with open(target, "w", newline="") as handle:
-                    writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-                    writer.writeheader()
-                    writer.writerows(rows)
-                print(f"gmid: wrote {target} ({len(rows)} points)", flush=True)
-
+    jobs = [(device, corner, length) for device in DEVICES for corner in CORNERS for length in LENGTHS]
+    with tempfile.TemporaryDirectory() as workdir, concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: sweep(*job, workdir), jobs)))
+    for device in DEVICES:
+        for corner in CORNERS:
+            rows = [row for length in LENGTHS for row in results[(device, corner, length)]]
+            target = os.path.join(args.out, f"{device}_{corner}.csv")
+            with open(target, "w", newline="") as handle:
+                writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+                writer.writeheader()
+                writer.writerows(rows)
+            print(f"gmid: wrote {target} ({len(rows)} points)", flush=True)
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,61 @@
+sibvref saturation margins of the analog devices
+* Written by benches/review/make_margins.py; edit the script, not this file.
+.include $ROOT/ip/sibvref.spice
+.include $ROOT/ip/sibvref_core.spice
+.param trim_code=8 tp_on=0 tp_channel=0
+Vdd vdd 0 {vdd}
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/port_static.inc
+
+Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
+
+.control
+op
+
+* print |Vds| - Vdsat of each device, in mV
+let mirror_m1 = (abs(@m.xdut.xopen.xcore.xmirror.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_m1_mv = $&mirror_m1"
+let mirror_m2 = (abs(@m.xdut.xopen.xcore.xmirror.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_m2_mv = $&mirror_m2"
+let mirror_m3 = (abs(@m.xdut.xopen.xcore.xmirror.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_m3_mv = $&mirror_m3"
+let mirror_m4 = (abs(@m.xdut.xopen.xcore.xmirror.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_m4_mv = $&mirror_m4"
+let mirror_mc1 = (abs(@m.xdut.xopen.xcore.xmirror.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_mc1_mv = $&mirror_mc1"
+let mirror_mc2 = (abs(@m.xdut.xopen.xcore.xmirror.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_mc2_mv = $&mirror_mc2"
+let mirror_mc3 = (abs(@m.xdut.xopen.xcore.xmirror.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_mc3_mv = $&mirror_mc3"
+let mirror_mc4 = (abs(@m.xdut.xopen.xcore.xmirror.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_mc4_mv = $&mirror_mc4"
+let mirror_m5 = (abs(@m.xdut.xopen.xcore.xmirror.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_m5_mv = $&mirror_m5"
+let mirror_mt = (abs(@m.xdut.xopen.xcore.xmirror.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_mt_mv = $&mirror_mt"
+let mirror_mcb = (abs(@m.xdut.xopen.xcore.xmirror.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_mirror_mcb_mv = $&mirror_mcb"
+let mirror_mn1 = (abs(@m.xdut.xopen.xcore.xmirror.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmn1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_mirror_mn1_mv = $&mirror_mn1"
+let mirror_mn2 = (abs(@m.xdut.xopen.xcore.xmirror.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmn2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_mirror_mn2_mv = $&mirror_mn2"
+let mirror_mn3 = (abs(@m.xdut.xopen.xcore.xmirror.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xmirror.xmn3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_mirror_mn3_mv = $&mirror_mn3"
+let ea_mt1 = (abs(@m.xdut.xopen.xcore.xea.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mt1_mv = $&ea_mt1"
+let ea_mt2 = (abs(@m.xdut.xopen.xcore.xea.xmt2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmt2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mt2_mv = $&ea_mt2"
+let ea_ma = (abs(@m.xdut.xopen.xcore.xea.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_ma_mv = $&ea_ma"
+let ea_mb = (abs(@m.xdut.xopen.xcore.xea.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mb_mv = $&ea_mb"
+let ea_ml1 = (abs(@m.xdut.xopen.xcore.xea.xml1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xml1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_ml1_mv = $&ea_ml1"
+let ea_ml2 = (abs(@m.xdut.xopen.xcore.xea.xml2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xml2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_ml2_mv = $&ea_ml2"
+let ea_mn2 = (abs(@m.xdut.xopen.xcore.xea.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mn2_mv = $&ea_mn2"
+let ea_mp2a = (abs(@m.xdut.xopen.xcore.xea.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mp2a_mv = $&ea_mp2a"
+.endc
+.end

@@ -1,0 +1,62 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and its fix. Figures are
+from `signoff sim` on the schematic at the corner named.
+
+## Amplifier noise (noise row)
+
+The first amplifier used nfet_01v8 loads of W = 10, L = 2 in weak inversion. The noise bench gave
+236 uV at tt against 150 uV, and its shares put 150 uV on each load device, almost all flicker.
+The loads were changed to long nfet_01v8_lvt devices with a large area (now W = 16, L = 16), which
+gave 114 uV at tt. The flicker noise of Q1 (55 uV) is now the largest single share.
+
+## Offset drift of the second stage (tc row)
+
+With the load at W/L = 0.25 and the second stage at W = 6, L = 4, the second stage did not run at
+the load's current density. The systematic offset then drifted with temperature, vs - va reached
+1.9 mV at ff 125 C and the box TC at ff was 105 ppm/C. The second stage now has six times the load's
+W/L, and the TC at ff fell to 21 ppm/C.
+
+## Headroom of the first stage at ff 125 C (psrr and tc rows)
+
+The load's gate voltage of 0.61 V at ff 125 C left the input pair 0.15 V of Vsd, close to triode.
+The loop gain at 1 kHz fell to 49 dB and PSRR at ff to 36 dB. Halving the load's density (W/L from
+0.25 to 0.5, then 1) brought the pair 0.15 V above saturation and PSRR to 47 dB.
+
+## Supply rejection at ss, -40 C (psrr row)
+
+PSRR at ss was 42.6 dB while the loop gain at 1 kHz was 61 dB. At ss, 1.62 V, -40 C the tail units
+(L = 1) had only 0.13 V of Vsd, and their low output resistance let supply ripple through the
+mirror-loaded first stage. The tail devices were lengthened to L = 4 at the tail unit's W/L, and
+the Miller capacitor was cut from 2 pF to 1.3 pF to restore the loop gain at 1 kHz. PSRR at ss is
+now 47.8 dB.
+
+## Saturation margins (design review R4)
+
+The margin run at ss, 1.62 V, -40 C gave the amplifier tail 80 mV above saturation against 100 mV,
+and at ff, 1.98 V, 125 C the input pair had 88 mV. A wider, shorter pair (W = 60, L = 3, 0.017 uA/um)
+lowered Vsg for the tail, and a wider load (W = 16, L = 16) lowered the pair's drain. The larger
+load moved the mirror pole down and the phase margin fell to 51 degrees at ss, so the zero resistor
+was raised from one unit to four (40 kOhm). The phase margin is now 64 to 67 degrees.
+
+## Kit model bins
+
+- pfet_01v8_lvt has no model above L = 20 um, so a bias source of L = 24 um failed to load.
+  The bias sources are a third of a unit in width instead.
+- pfet_01v8 at W = 0.42, L = 20 stops ngspice at ss with a negative Pclm. The start-up pull-up is
+  two devices of W = 0.42, L = 8 in series.
+
+## Testbench traps
+
+- `reset` in ngspice takes the temperature back to the corner's `.temp`. The trim bench set 27 C
+  once before stepping the codes, so at ff the codes were stepped at 125 C. It now sets the
+  temperature after each reset.
+- `.noise` aborted with no AC magnitude on its input source. The noise bench sets one on Vdd.
+- The start-up transient with a 50 ns step had not finished after five minutes. A 0.2 us step
+  resolves the 10 us ramp and runs in a few seconds.
+
+## Open misses
+
+- vref_spread (stretch): 8.9 to 10.8% at 3 sigma over the first cut's changes, against 5%. The
+  mirror units (pfet_01v8_lvt, 40 um2, gm/ID 8) set most of it. Attempts so far: one (the first
+  cut).
