@@ -1,6 +1,8 @@
 # sibvref make targets
 
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
@@ -48,8 +50,20 @@ gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 # Runs outside CI: the design-review sweeps and the corner crossings (results in doc/design_review.rst)
+SIM := signoff sim signoff/sibvref.toml
 sweeps: setup
-	$(PYTHON) tools/sweeps.py
+	@mkdir -p build/sweeps
+	for corner in tt ss ff; do \
+	  $(SIM) review_forced_vg --corner $$corner --schematic --at temp=-40,27,125 --out build/sweeps/forced_vg_$$corner; \
+	done 2>&1 | tee build/sweeps/forced_vg.log
+	{ $(SIM) review_margins --corner ss --schematic --out build/sweeps/margins_ss; \
+	  $(SIM) review_margins --corner ss --schematic --at temp=125 --out build/sweeps/margins_ss_hot; \
+	  $(SIM) review_margins --corner ff --schematic --out build/sweeps/margins_ff; \
+	  $(SIM) review_margins --corner ff --schematic --at vdd=1.62 --out build/sweeps/margins_ff_low; \
+	  $(SIM) review_margins --corner ff --schematic --at vdd=1.62 --at temp=-40 --out build/sweeps/margins_ff_cold; \
+	} 2>&1 | tee build/sweeps/margins.log
+	$(SIM) review_mirror_ratio --corner ss --schematic --at temp=-40,27,125 --out build/sweeps/mirror_ratio 2>&1 | tee build/sweeps/mirror_ratio.log
+	$(SIM) startup --corner ss --samples 30 --out build/sweeps/startup_mismatch 2>&1 | tee build/sweeps/startup_mismatch.log
 
 clean:
 	rm -rf build

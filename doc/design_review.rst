@@ -52,7 +52,7 @@ results are recorded in the last column.
        their sources, amplifier pair at 0.017 uA/um.
      - Outside CI, ``review_margins`` at ss/1.62/-40, ss/1.62/125, ff/1.98/125, ff/1.62/125 and
        ff/1.62/-40: every amplifier and mirror device keeps at least 110 mV of Vds above Vdsat.
-       ``port_tracking`` row: the buffer follows all five channels within 1.2 mV at -40 and 125 C
+       ``port_tracking`` row: the buffer follows all five channels within 0.8 mV at -40 and 125 C
        at every corner.
    * - R5
      - high
@@ -93,7 +93,7 @@ results are recorded in the last column.
      - A tree of small sense switches adds hundreds of kOhm inside the loop at ss, 1.62 V, -40 C.
      - One level of 16 wide transmission gates from a static decoder, 1.5 to 1.8 kOhm at ss,
        -40 C, with no pfet_01v8_lvt in any switch.
-     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (70 and 75 degrees); ``noise``
+     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (72 and 75 degrees); ``noise``
        prints the selector's share.
    * - S1
      - high
