@@ -41,7 +41,7 @@ results are recorded in the last column.
      - high
      - The NMOS second stage holds vg to vss above the dominant pole, so supply ripple reaches the
        mirror whole and only loop gain rejects it.
-     - Loop gain of 59.6 to 63.8 dB at 1 kHz (Miller capacitor of 1.3 pF), tail devices of L = 4
+     - Loop gain of 58.9 to 63.2 dB at 1 kHz (Miller capacitor of 1.3 pF), tail devices of L = 4
        for the first stage's own supply rejection.
      - ``psrr`` row at every corner; ``loop`` prints ``gain_1k_db``.
    * - R4
@@ -49,10 +49,10 @@ results are recorded in the last column.
      - At ss, 1.62 V, -40 C a pfet_01v8 mirror and a tail copied from a mirror unit run out of
        headroom, and the test buffer must still read vtemp at 0.86 V.
      - pfet_01v8_lvt mirror, wide weak-inversion tails with their own bias gate, input-pair wells on
-       their sources, amplifier pair at 0.017 uA/um.
+       their sources, amplifier pair at 0.011 uA/um.
      - Outside CI, ``review_margins`` at ss/1.62/-40, ss/1.62/125, ff/1.98/125, ff/1.62/125 and
-       ff/1.62/-40: every amplifier and mirror device keeps at least 110 mV of Vds above Vdsat.
-       ``port_tracking`` row: the buffer follows all five channels within 0.8 mV at -40 and 125 C
+       ff/1.62/-40: every amplifier and mirror device keeps at least 125 mV of Vds above Vdsat.
+       ``port_tracking`` row: the buffer follows all five channels within 0.55 mV at -40 and 125 C
        at every corner.
    * - R5
      - high
@@ -72,10 +72,12 @@ results are recorded in the last column.
    * - R7
      - medium
      - With the loop's true gains the untrimmed 3-sigma spread is past the trim reach.
-     - Not fixed yet. The amplifier pair is 180 um2 a device and the mirror units 40 um2; the
-       mirror units dominate the spread.
-     - ``vref_spread`` stretch row with 30 samples in CI (missed, listed in signoff/pending). The
-       production screen that reports the share of parts outside the trim reach is not built yet.
+     - Partly fixed. Mirror units of 160 um2 and an amplifier pair of 270 um2 a device bring the
+       spread to 4.96% at 3 sigma (about 30 mV), which is still wider than the trim reach of
+       about 25 mV.
+     - ``vref_spread`` stretch row with 30 samples in CI (met). The trim reach stays open in
+       signoff/pending, and the production screen that reports the share of parts outside it is
+       not built yet.
    * - R8
      - medium
      - An M3 longer than M1 and M2 breaks the cancellation of the mirror's output conductance and
@@ -93,7 +95,7 @@ results are recorded in the last column.
      - A tree of small sense switches adds hundreds of kOhm inside the loop at ss, 1.62 V, -40 C.
      - One level of 16 wide transmission gates from a static decoder, 1.5 to 1.8 kOhm at ss,
        -40 C, with no pfet_01v8_lvt in any switch.
-     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (72 and 75 degrees); ``noise``
+     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (69 and 72 degrees); ``noise``
        prints the selector's share.
    * - S1
      - high

@@ -10,10 +10,10 @@ XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair, wells on the common source
-* gm/ID 18, 0.017 uA/um at L=3, tt; the area is set by offset (0.81 mV sigma a device), and the
+* gm/ID 18, 0.011 uA/um at L=3, tt; the area is set by offset (0.66 mV sigma a device), and the
 * low density keeps Vsg small enough to leave the tail 0.1 V above saturation at ss, 1.62 V, -40 C
-XMA da va tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMA da va tail tail sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * first-stage load
 * gm/ID 17, 0.06 uA/um at L=16, tt; the large area keeps the load's flicker noise below the pair's,

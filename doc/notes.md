@@ -8,7 +8,7 @@ from `signoff sim` on the schematic at the corner named.
 The first amplifier used nfet_01v8 loads of W = 10, L = 2 in weak inversion. The noise bench gave
 236 uV at tt against 150 uV, and its shares put 150 uV on each load device, almost all flicker.
 The loads were changed to long nfet_01v8_lvt devices with a large area (now W = 16, L = 16), which
-gave 114 uV at tt. The flicker noise of Q1 (55 uV) is now the largest single share.
+gave 114 uV at tt. The flicker noise of Q1 (55 uV) then became the largest single share.
 
 ## Offset drift of the second stage (tc row)
 
@@ -28,8 +28,8 @@ The loop gain at 1 kHz fell to 49 dB and PSRR at ff to 36 dB. Halving the load's
 PSRR at ss was 42.6 dB while the loop gain at 1 kHz was 61 dB. At ss, 1.62 V, -40 C the tail units
 (L = 1) had only 0.13 V of Vsd, and their low output resistance let supply ripple through the
 mirror-loaded first stage. The tail devices were lengthened to L = 4 at the tail unit's W/L, and
-the Miller capacitor was cut from 2 pF to 1.3 pF to restore the loop gain at 1 kHz. PSRR at ss is
-now 47.8 dB.
+the Miller capacitor was cut from 2 pF to 1.3 pF to restore the loop gain at 1 kHz. PSRR at ss
+rose to 47.8 dB.
 
 ## Saturation margins (design review R4)
 
@@ -37,7 +37,7 @@ The margin run at ss, 1.62 V, -40 C gave the amplifier tail 80 mV above saturati
 and at ff, 1.98 V, 125 C the input pair had 88 mV. A wider, shorter pair (W = 60, L = 3, 0.017 uA/um)
 lowered Vsg for the tail, and a wider load (W = 16, L = 16) lowered the pair's drain. The larger
 load moved the mirror pole down and the phase margin fell to 51 degrees at ss, so the zero resistor
-was raised from one unit to four (40 kOhm). The phase margin is now 64 to 67 degrees.
+was raised from one unit to four (40 kOhm), which brought the phase margin back to 64 to 67 degrees.
 
 ## Kit model bins
 
@@ -55,8 +55,16 @@ was raised from one unit to four (40 kOhm). The phase margin is now 64 to 67 deg
 - The start-up transient with a 50 ns step had not finished after five minutes. A 0.2 us step
   resolves the 10 us ramp and runs in a few seconds.
 
-## Open misses
+## Untrimmed spread (vref_spread, stretch)
 
-- vref_spread (stretch): 8.9 to 10.8% at 3 sigma over the first cut's changes, against 5%. The
-  mirror units (pfet_01v8_lvt, 40 um2, gm/ID 8) set most of it. Attempts so far: one (the first
-  cut).
+Three attempts were made, each judged by the dc bench with 30 mismatch samples at tt.
+
+1. Mirror units of W = 10, L = 4 (40 um2, gm/ID 8) and an amplifier pair of W = 40, L = 4 gave
+   8.8 to 10.8 % at 3 sigma against 5 %. The mirror units set most of it, because their current
+   mismatch is gm/ID times a threshold mismatch of 1.7 mV.
+2. Mirror units of W = 20, L = 8 (160 um2) at the same gm/ID gave 5.3 %. The gate load on vg rose
+   to about 4 pF, and the loop kept 62 to 65 degrees of phase margin.
+3. An amplifier pair of W = 90, L = 3 (270 um2 a device) gave 4.96 %, which meets the stretch row.
+
+The spread (about 30 mV at 3 sigma) is still larger than the trim reach (about 25 mV in all), so
+some parts cannot be trimmed to 600 mV. That case stays open in signoff/pending as trim_reach.
