@@ -23,12 +23,12 @@ results are recorded in the last column.
        each I R2 and the amplifier sees only its offset, so a start-up that lets go early can leave
        Vref near 0.1 V.
      - The start-up pulls vg low until the sense copy of the branch current, through 800 kOhm of
-       res_high_po, turns on its detector at about 75% of nominal.
+       res_high_po, turns on its detector, between 74% and 90% of nominal over the corners.
      - ``startup`` row at every corner in CI. Outside CI, ``review_forced_vg`` at tt, ss and ff and
-       -40, 27 and 125 C: the amplifier stops pushing the current up below 51% of nominal at
-       worst (ss, -40 C) and the start-up holds to 78%, so the margin is at least 27% of nominal;
-       it pulls under 0.06 nA at nominal. Outside CI, ``startup`` at ss with 30 mismatch samples:
-       every sample settles in 51.3 to 52.0 us.
+       -40, 27 and 125 C: the amplifier stops pushing the current up below 50% of nominal at
+       worst (tt, -40 C) and the start-up holds to at least 74%, so the margin is at least 37% of
+       nominal, and it pulls under 0.07 nA at nominal. Outside CI, ``startup`` at ss with 30
+       mismatch samples: every sample settles, in 51.4 to 52.0 us.
    * - R2
      - high
      - The noise budget took the amplifier's noise gain as m and counted M3 alone, so its own

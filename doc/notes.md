@@ -54,6 +54,10 @@ was raised from one unit to four (40 kOhm), which brought the phase margin back 
 - `.noise` aborted with no AC magnitude on its input source. The noise bench sets one on Vdd.
 - The start-up transient with a 50 ns step had not finished after five minutes. A 0.2 us step
   resolves the 10 us ramp and runs in a few seconds.
+- With the trapezoidal rule and that 0.2 us step, 7 of 30 mismatch samples of the start-up at ss
+  ended near 1.1 V with Vref ringing by 40 mV. The same samples start correctly with a 0.1 us or
+  0.05 us step, or with Gear integration, so the state was numerical. The start-up bench now uses
+  Gear integration and a 0.1 us step.
 
 ## Untrimmed spread (vref_spread, stretch)
 
