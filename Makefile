@@ -33,12 +33,16 @@ signoff: setup check-netlists
 netlists:
 	$(PYTHON) ip/make_resistors.py
 	$(PYTHON) ip/make_switches.py ip
+	$(PYTHON) benches/review/make_margins.py
 
 # Fail where a committed netlist differs from what its script writes
 check-netlists:
 	@mkdir -p build/netlists
 	@$(PYTHON) ip/make_resistors.py --out build/netlists/sibvref_resistors.spice >/dev/null
 	@$(PYTHON) ip/make_switches.py build/netlists >/dev/null
+	@$(PYTHON) benches/review/make_margins.py --out build/netlists/margins.sp >/dev/null
+	@cmp -s benches/review/margins.sp build/netlists/margins.sp || \
+	  { echo "check-netlists: benches/review/margins.sp differs from its generator"; exit 1; }
 	@for cell in sibvref_resistors sibvref_trim sibvref_tpmux; do \
 	  cmp -s ip/$$cell.spice build/netlists/$$cell.spice || \
 	    { echo "check-netlists: ip/$$cell.spice differs from its generator"; exit 1; }; \

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Write the saturation-margin testbench"""
 
+import argparse
+
 DEVICES = [
     ("xmirror.xm1", "pfet_01v8_lvt"), ("xmirror.xm2", "pfet_01v8_lvt"), ("xmirror.xm3", "pfet_01v8_lvt"),
     ("xmirror.xm4", "pfet_01v8_lvt"), ("xmirror.xmc1", "pfet_01v8_lvt"), ("xmirror.xmc2", "pfet_01v8_lvt"),
@@ -31,6 +33,9 @@ op
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches/review/margins.sp")
+    args = parser.parse_args()
     lines = [HEAD]
     for path, model in DEVICES:
         name = path.replace("xmirror.x", "mirror_").replace("xea.x", "ea_")
@@ -38,9 +43,9 @@ def main():
         lines.append(f"let {name} = (abs({device}[vds]) - abs({device}[vdsat])) * 1000\n")
         lines.append(f'echo "margin_{name}_mv = $&{name}"\n')
     lines.append(".endc\n.end\n")
-    with open("benches/review/margins.sp", "w") as handle:
+    with open(args.out, "w") as handle:
         handle.write("".join(lines))
-    print("make_margins: wrote benches/review/margins.sp")
+    print(f"make_margins: wrote {args.out}")
 
 
 if __name__ == "__main__":

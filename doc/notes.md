@@ -72,3 +72,9 @@ Three attempts were made, each judged by the dc bench with 30 mismatch samples a
 
 The spread (about 30 mV at 3 sigma) is still larger than the trim reach (about 25 mV in all), so
 some parts cannot be trimmed to 600 mV. That case stays open in signoff/pending as trim_reach.
+
+## Runs not made yet
+
+The crossing of the passives against the transistors (resistors and capacitors high with ff
+transistors, and low with ss) has not been run, because the sign-off corners tie the resistor and
+capacitor corner to the process corner. Mismatch has been run only at tt (dc) and ss (start-up).
