@@ -9,10 +9,7 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
 
 .control
-* Gear integration: with the trapezoidal rule and a 0.2 us step, some mismatch samples rang
-* numerically into a false state near 1.1 V that a smaller step does not show
-option method=gear
-tran 0.1u 300u uic
+tran 0.2u 300u uic
 meas tran idd_avg avg i(vdd) from=250u to=300u
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

@@ -23,12 +23,12 @@ results are recorded in the last column.
        each I R2 and the amplifier sees only its offset, so a start-up that lets go early can leave
        Vref near 0.1 V.
      - The start-up pulls vg low until the sense copy of the branch current, through 800 kOhm of
-       res_high_po, turns on its detector, between 74% and 90% of nominal over the corners.
+       res_high_po, turns on its detector, at 66% to 79% of nominal over the corners.
      - ``startup`` row at every corner in CI. Outside CI, ``review_forced_vg`` at tt, ss and ff and
-       -40, 27 and 125 C: the amplifier stops pushing the current up below 50% of nominal at
-       worst (tt, -40 C) and the start-up holds to at least 74%, so the margin is at least 37% of
-       nominal, and it pulls under 0.07 nA at nominal. Outside CI, ``startup`` at ss with 30
-       mismatch samples: every sample settles, in 51.4 to 52.0 us.
+       -40, 27 and 125 C: the amplifier stops pushing the current up below 51% of nominal at
+       worst (ss, -40 C) and the start-up holds to 78% there, so the margin is at least 27% of
+       nominal, and it pulls under 0.06 nA at nominal. Outside CI, ``startup`` with 30 mismatch
+       samples at tt, ss and ff: every sample settles, in 51.6 to 52.2 us at ss.
    * - R2
      - high
      - The noise budget took the amplifier's noise gain as m and counted M3 alone, so its own
@@ -41,7 +41,7 @@ results are recorded in the last column.
      - high
      - The NMOS second stage holds vg to vss above the dominant pole, so supply ripple reaches the
        mirror whole and only loop gain rejects it.
-     - Loop gain of 58.9 to 63.2 dB at 1 kHz (Miller capacitor of 1.3 pF), tail devices of L = 4
+     - Loop gain of 59.1 to 64.0 dB at 1 kHz (Miller capacitor of 1.3 pF), tail devices of L = 4
        for the first stage's own supply rejection.
      - ``psrr`` row at every corner; ``loop`` prints ``gain_1k_db``.
    * - R4
@@ -52,7 +52,7 @@ results are recorded in the last column.
        their sources, amplifier pair at 0.011 uA/um.
      - Outside CI, ``review_margins`` at ss/1.62/-40, ss/1.62/125, ff/1.98/125, ff/1.62/125 and
        ff/1.62/-40: every amplifier and mirror device keeps at least 125 mV of Vds above Vdsat.
-       ``port_tracking`` row: the buffer follows all five channels within 0.55 mV at -40 and 125 C
+       ``port_tracking`` row: the buffer follows all five channels within 0.4 mV at -40 and 125 C
        at every corner.
    * - R5
      - high
@@ -72,12 +72,12 @@ results are recorded in the last column.
    * - R7
      - medium
      - With the loop's true gains the untrimmed 3-sigma spread is past the trim reach.
-     - Partly fixed. Mirror units of 160 um2 and an amplifier pair of 270 um2 a device bring the
-       spread to 4.96% at 3 sigma (about 30 mV), which is still wider than the trim reach of
-       about 25 mV.
-     - ``vref_spread`` stretch row with 30 samples in CI (met). The trim reach stays open in
-       signoff/pending, and the production screen that reports the share of parts outside it is
-       not built yet.
+     - Not fixed. The amplifier pair is 270 um2 a device. Mirror units of 160 um2 brought the
+       spread to 4.96%, but their gate load broke the start-up, so the units stay at 40 um2 and
+       the spread is 8.5% at 3 sigma (about 50 mV), twice the trim reach of about 25 mV.
+     - ``vref_spread`` stretch row with 30 samples in CI (missed). Both the spread and the trim
+       reach stay open in signoff/pending, and the production screen that reports the share of
+       parts outside the reach is not built yet.
    * - R8
      - medium
      - An M3 longer than M1 and M2 breaks the cancellation of the mirror's output conductance and
@@ -95,7 +95,7 @@ results are recorded in the last column.
      - A tree of small sense switches adds hundreds of kOhm inside the loop at ss, 1.62 V, -40 C.
      - One level of 16 wide transmission gates from a static decoder, 1.5 to 1.8 kOhm at ss,
        -40 C, with no pfet_01v8_lvt in any switch.
-     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (69 and 72 degrees); ``noise``
+     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (70 and 73 degrees); ``noise``
        prints the selector's share.
    * - S1
      - high

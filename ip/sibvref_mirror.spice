@@ -3,13 +3,15 @@
 .subckt sibvref_mirror vdd vg va vb vref vtemp vt sense vss
 
 * mirror units, one common-centroid array
-* gm/ID 8, 0.15 uA/um at L=8, tt; 160 um2 a unit for 0.86 mV of threshold mismatch
-XM1 d1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 d2 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3 d3 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4 d4 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gm/ID 8, 0.3 uA/um at L=4, tt
+* Units of 160 um2 halved the spread but loaded vg with 4 pF, which left the loop too little
+* large-signal margin to settle from the start-up's overshoot, so the units stay at 40 um2.
+XM1 d1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 d2 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3 d3 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 d4 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascodes on one gate
 * gm/ID 13, 0.3 uA/um at L=1, tt, for a Vdsat near 0.1 V
@@ -19,7 +21,7 @@ XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMC4 vtemp vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bias source, a third of a unit for about 1 uA
-XM5 vbn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=8 ad=1.91 as=1.91 pd=13.78 ps=13.78
+XM5 vbn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 * NMOS bias diode and sinks
 * gm/ID 11, 1 uA/um at L=4, tt
@@ -37,6 +39,6 @@ XMT vt vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 XMCB vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up sense source, a third of a unit for about 1 uA
-XM6 sense vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=8 ad=1.91 as=1.91 pd=13.78 ps=13.78
+XM6 sense vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 .ends sibvref_mirror

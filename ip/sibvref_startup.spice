@@ -4,7 +4,7 @@
 
 * sense resistor, eight 100 kOhm segments
 * The sense copy of the branch current (about 1 uA) gives 0.8 V here at nominal, so the detector
-* releases vg between 74% and 90% of nominal over the corners, with the resistor corner tracked.
+* releases vg near 75% of nominal, with the resistor corner tracked.
 XRS1 sense rs1 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=200

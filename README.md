@@ -3,7 +3,7 @@
 sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. It gives the ADC a
 0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
 a test port through which the production tester reads the diode, amplifier and output nodes one at
-a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 25 uA with the
+a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 26 uA with the
 port off.
 
 ## Block diagram
@@ -38,21 +38,21 @@ each corner's process and supply at that temperature.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Vref after trim at 27 C | 598.5 to 601.5 mV (599 to 601 at tt) | 599.47 | 600.14 | 600.42 | trim |
-| Box TC, -40 to 125 C, after trim | at most 60 ppm/C | 20.8 | 20.1 | 28.1 | trim |
-| Temperature error after a two-point fit | at most 3 C | 1.99 | 2.05 | 1.68 | trim |
+| Vref after trim at 27 C | 598.5 to 601.5 mV (599 to 601 at tt) | 599.51 | 600.19 | 600.46 | trim |
+| Box TC, -40 to 125 C, after trim | at most 60 ppm/C | 21.2 | 19.6 | 28.6 | trim |
+| Temperature error after a two-point fit | at most 3 C | 2.00 | 2.06 | 1.68 | trim |
 | Largest trim step | at most 1.8 mV | 1.67 | 1.67 | 1.67 | trim |
-| Noise, 10 Hz to 100 kHz | at most 150 uV | 112 | 102 | 128 | noise |
-| PSRR at 1 kHz | at least 45 dB | 49.1 | 47.5 | 49.9 | psrr |
+| Noise, 10 Hz to 100 kHz | at most 150 uV | 115 | 107 | 129 | noise |
+| PSRR at 1 kHz | at least 45 dB | 49.8 | 48.3 | 50.4 | psrr |
 | Vref shift with the port on, at 125 C | at most 500 uV | 99 | 109 | 82 | port |
-| Test-port tracking, six readings, -40 and 125 C | at most 3 mV | 0.39 | 0.54 | 0.39 | port |
+| Test-port tracking, six readings, -40 and 125 C | at most 3 mV | 0.32 | 0.38 | 0.28 | port |
 | Test-port output with the port off | at most 1 mV | 0.035 | 0.034 | 0.034 | port |
-| Supply current, port off | at most 30 uA | 24.6 | | | startup |
-| Reference loop phase margin | at least 45 deg | 61.8 | 63.5 | 61.3 | loop |
-| Loop phase margin at trim codes 0 and 15 | at least 45 deg | | 68.6 | | loop |
-| Test-buffer phase margin, 100 kOhm and 10 pF | at least 45 deg | 84.4 | 84.0 | 80.9 | buffer |
-| Start-up from a 10 us ramp, within 1% | at most 200 us | 43.3 | 51.7 | 34.3 | startup |
-| Untrimmed spread, 3 sigma of 30 samples (stretch) | at most 5% | 4.96 | | | dc |
+| Supply current, port off | at most 30 uA | 25.6 | | | startup |
+| Reference loop phase margin | at least 45 deg | 63.6 | 64.6 | 63.1 | loop |
+| Loop phase margin at trim codes 0 and 15 | at least 45 deg | | 70.4 | | loop |
+| Test-buffer phase margin, 100 kOhm and 10 pF | at least 45 deg | 86.8 | 87.4 | 82.6 | buffer |
+| Start-up from a 10 us ramp, within 1% | at most 200 us | 42.7 | 51.7 | 34.3 | startup |
+| Untrimmed spread, 3 sigma of 30 samples (stretch) | at most 5% | 8.5 (missed) | | | dc |
 
 The rows not built yet (the model, the test-access controller and its flow, the drawn and
 extracted core) and every miss are listed, with their reasons, in `signoff/pending`.

@@ -54,10 +54,7 @@ was raised from one unit to four (40 kOhm), which brought the phase margin back 
 - `.noise` aborted with no AC magnitude on its input source. The noise bench sets one on Vdd.
 - The start-up transient with a 50 ns step had not finished after five minutes. A 0.2 us step
   resolves the 10 us ramp and runs in a few seconds.
-- With the trapezoidal rule and that 0.2 us step, 7 of 30 mismatch samples of the start-up at ss
-  ended near 1.1 V with Vref ringing by 40 mV. The same samples start correctly with a 0.1 us or
-  0.05 us step, or with Gear integration, so the state was numerical. The start-up bench now uses
-  Gear integration and a 0.1 us step.
+
 
 ## Untrimmed spread (vref_spread, stretch)
 
@@ -66,12 +63,30 @@ Three attempts were made, each judged by the dc bench with 30 mismatch samples a
 1. Mirror units of W = 10, L = 4 (40 um2, gm/ID 8) and an amplifier pair of W = 40, L = 4 gave
    8.8 to 10.8 % at 3 sigma against 5 %. The mirror units set most of it, because their current
    mismatch is gm/ID times a threshold mismatch of 1.7 mV.
-2. Mirror units of W = 20, L = 8 (160 um2) at the same gm/ID gave 5.3 %. The gate load on vg rose
-   to about 4 pF, and the loop kept 62 to 65 degrees of phase margin.
-3. An amplifier pair of W = 90, L = 3 (270 um2 a device) gave 4.96 %, which meets the stretch row.
+2. Mirror units of W = 20, L = 8 (160 um2) at the same gm/ID gave 5.3 %, and with the pair of
+   attempt 3, 4.96 %. They were taken out again, because their 4 pF on vg broke the start-up
+   (see the next section).
+3. An amplifier pair of W = 90, L = 3 (270 um2 a device) is kept. With the 40 um2 mirror units the
+   spread is 8.5 %.
 
-The spread (about 30 mV at 3 sigma) is still larger than the trim reach (about 25 mV in all), so
-some parts cannot be trimmed to 600 mV. That case stays open in signoff/pending as trim_reach.
+The row stays missed at 8.5 %. The spread (about 50 mV at 3 sigma) is also wider than the trim
+reach (about 25 mV in all), so some parts cannot be trimmed to 600 mV. Both stay open in
+signoff/pending. Reaching 5 % with the 40 um2 units needs a lower mirror gm/ID, or a loop that
+keeps its large-signal margin with a larger gate load.
+
+## Start-up against the loop (startup row, design review R1)
+
+With the 160 um2 mirror units, the bias and sense sources were W = 6.6, in another width bin of
+the kit's pfet_01v8_lvt model than the units. The sense current fell against the branch current,
+the start-up held vg until 84 to 90% of nominal, and 7 of 30 start-up samples at ss ended in a
+sustained oscillation near 1.1 V. A weaker pull-down, a delay capacitor on the detector and a
+buffered detector did not cure it (the buffered detector left 8 of 30 failing). Moving the
+sources into the units' bin and the threshold back to 75% made all 30 samples at ss start, but
+then the nominal run at tt oscillated near 1.2 V from the first microseconds. The same run settles
+with a Miller capacitor of 2 pF or with the 40 um2 units: the 4 pF gate load had left the loop too
+little margin at the currents above nominal that the start-up's overshoot passes through, and a
+large oscillation there does not die out. A 2 pF Miller capacitor would cost the PSRR at ss, so
+the mirror went back to 40 um2 units. All 30 samples then start at tt, ss and ff.
 
 ## Runs not made yet
 
