@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan of sibvref was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases through the plan and reported the faults that they could show. The table below keeps
-each finding with the fix that the design carries and the test or run that covers it. Findings R1
-to R10 came from the first review, and S1 to S4 from a second reading of the plan and the
-specification. Runs marked "outside CI" were made with ``signoff sim`` on the schematic, and their
-results are recorded in the last column.
+The table keeps each fault found in the plan of sibvref before design work, with the fix that the
+design carries and the test or run that covers it. Findings R1 to R10 came from the first review of
+the plan, and S1 to S4 from a second reading of the plan and the specification. Runs marked
+"outside CI" were made with ``make sweeps`` (``signoff sim`` on the schematic), and their results
+are recorded in the last column.
 
 .. list-table::
    :header-rows: 1
