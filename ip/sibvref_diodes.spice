@@ -18,7 +18,8 @@ XQ2h vss vss ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Q3, temperature sensor unit beside the array
 XQ3 vss vss vtemp sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* dummy ring, emitters shorted to the base
+* dummies, emitters shorted to the base
+* Three stand for the ring that the drawn array will carry, which is not drawn yet.
 XQD1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
