@@ -1,7 +1,7 @@
 sibvref reference loop gain, broken at the mirror gate
 .include $ROOT/ip/sibvref.spice
 .include $ROOT/ip/sibvref_core.spice
-.param trim_code=8 tp_on=0 tp_channel=0
+.param trim_code=7 tp_on=0 tp_channel=0
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/port_static.inc
@@ -14,6 +14,14 @@ Iprobe 0 vgo dc 0 ac 0
 
 .control
 op
+
+* check that the loop regulates
+let loop_error_mv = (v(xdut.vs) - v(xdut.va)) * 1000
+let diode_v = v(xdut.va)
+if abs(loop_error_mv) > 5 | diode_v < 0.3
+  echo "loop_check: vs - va is $&loop_error_mv mV and va $&diode_v V, so the loop does not regulate"
+  quit 3
+end
 
 * inject voltage
 alter Vprobe acmag=1

@@ -1,7 +1,7 @@
 sibvref output noise at the default trim code
 .include $ROOT/ip/sibvref.spice
 .include $ROOT/ip/sibvref_core.spice
-.param trim_code=8 tp_on=0 tp_channel=0
+.param trim_code=7 tp_on=0 tp_channel=0
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/port_static.inc
@@ -10,6 +10,14 @@ Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_o
 
 .control
 op
+
+* check that the loop regulates
+let loop_error_mv = (v(xdut.xopen.vs) - v(xdut.xopen.va)) * 1000
+let diode_v = v(xdut.xopen.va)
+if abs(loop_error_mv) > 5 | diode_v < 0.3
+  echo "loop_check: vs - va is $&loop_error_mv mV and va $&diode_v V, so the loop does not regulate"
+  quit 3
+end
 alter Vdd acmag=1
 noise v(vref) Vdd dec 20 10 100k 1
 setplot noise2

@@ -1,7 +1,7 @@
 sibvref test port: Vref shift and channel tracking
 .include $ROOT/ip/sibvref.spice
 .include $ROOT/ip/sibvref_core.spice
-.param trim_code=8
+.param trim_code=7
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/macro.inc
 
@@ -20,6 +20,17 @@ Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_o
 
 .control
 tran 100n 480u
+
+* check that the loop regulates before and after the port turns on
+let loop_error = v(xdut.xopen.vs) - v(xdut.xopen.va)
+meas tran loop_off find loop_error at=79u
+meas tran loop_on find loop_error at=199u
+meas tran diode_on find v(xdut.xopen.va) at=199u
+let loop_error_mv = (abs(loop_off) + abs(loop_on) + abs(abs(loop_off) - abs(loop_on))) / 2 * 1000
+if loop_error_mv > 5 | diode_on < 0.3
+  echo "loop_check: vs - va reaches $&loop_error_mv mV and va is $&diode_on V, so the loop does not regulate"
+  quit 3
+end
 
 * Vref shift: port off against port on with Vref selected
 meas tran vref_off avg v(vref) from=70u to=79u

@@ -5,11 +5,12 @@ import argparse
 
 UNIT = "sky130_fd_pr__res_high_po w=0.69 l=20"
 
-REF_UNITS = 20
-R2_UNITS = 41
+REF_UNITS = 21
+R2_UNITS = 43
 MAIN_UNITS = 4
-SECTION_UNITS = 16
-PARALLEL_UNITS = 3
+SECTION_UNITS = 24
+UNTAPPED_UNITS = 8
+PARALLEL_UNITS = 2
 DUMMY_UNITS = 4
 
 
@@ -38,25 +39,26 @@ def netlist(ref_units, r2_units, main_units):
     chain("R2B", "vb", "vss", r2_units, lines)
     lines.append("")
 
-    lines.append(f"* Rref, {ref_units} units for 3 uA at 0.600 V")
+    lines.append(f"* Rref, {ref_units} units for about 2.9 uA at 0.600 V")
     chain("RREF", "vref", "vss", ref_units, lines)
     lines.append("")
 
-    # trim section: code c senses t_c, where t15 is the bottom of the string and t0 one unit below vb,
-    # so a higher code means a smaller R_low and a higher Vref
-    lines.append(f"* trim string, {SECTION_UNITS} units carrying the taps")
-    nodes = [f"t{code}" for code in range(15, -1, -1)] + ["vb"]
+    # trim section: code c senses t_c, where t15 sits UNTAPPED_UNITS above the bottom of the string
+    # and t0 one unit below vb, so a higher code means a smaller R_low and a higher Vref
+    lines.append(f"* trim string, {SECTION_UNITS} units, the upper 16 nodes carrying the taps")
+    nodes = ["ts"] + [f"ts_{index}" for index in range(1, UNTAPPED_UNITS)]
+    nodes += [f"t{code}" for code in range(15, -1, -1)] + ["vb"]
     for index in range(SECTION_UNITS):
         lines.append(f"XRT{index + 1} {nodes[index + 1]} {nodes[index]} vss {UNIT}")
     lines.append("")
 
     lines.append(f"* trim shunt, {PARALLEL_UNITS} units across the string for a step of about 0.5% of R_low")
     for index in range(PARALLEL_UNITS):
-        lines.append(f"XRP{index + 1} vb t15 vss {UNIT}")
+        lines.append(f"XRP{index + 1} vb ts vss {UNIT}")
     lines.append("")
 
     lines.append(f"* main part of R_low, {main_units} units")
-    chain("RM", "t15", "ve2", main_units, lines)
+    chain("RM", "ts", "ve2", main_units, lines)
     lines.append("")
 
     lines.append("* dummies at the array ends")

@@ -15,13 +15,24 @@ XQ2f vss vss ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g vss vss ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h vss vss ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Q3, temperature sensor unit beside the array
+* Q3, temperature sensor unit in the dummy ring
 XQ3 vss vss vtemp sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* dummies, emitters shorted to the base
-* Three stand for the ring that the drawn array will carry, which is not drawn yet.
+* dummy ring of the 5x5 array, emitters on the base
 XQD1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD4 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD5 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD6 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD7 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD8 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD9 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD10 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD11 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD12 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD13 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .ends sibvref_diodes

@@ -10,19 +10,21 @@ XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair, wells on the common source
-* gm/ID 18, 0.011 uA/um at L=3, tt; the area is set by offset (0.66 mV sigma a device), and the
-* low density keeps Vsg small enough to leave the tail 0.1 V above saturation at ss, 1.62 V, -40 C
-XMA da va tail tail sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* 1120 um2 a device for an offset near 0.33 mV sigma a device. W/L of 23 holds Vsg low enough
+* for the tail at ss, 1.62 V, -40 C (va 0.81 V), and the low load gate leaves the pair its
+* margin at fs, 1.62 V, 125 C (va 0.50 V, pair threshold 0.11 V)
+XMA da va tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=7 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=7 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * first-stage load
-* gm/ID 17, 0.06 uA/um at L=16, tt; the large area keeps the load's flicker noise below the pair's,
-* and the low threshold (VGS 0.43 V at ff 125 C) keeps the pair 0.1 V above saturation there
-XML1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XML2 o1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Deep weak inversion keeps its gate, and so the pair's drains, low at 125 C. A larger load
+* (W=48, L=20) cut the offset to 0.52 mV but put the mirror pole near 300 kHz and the loop's
+* phase margin at 47 degrees, so 512 um2 is kept (0.58 mV, 61 degrees at tt)
+XML1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XML2 o1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* second stage, six times the load's W/L for 6 uA
-XMN2 vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* second stage, eight times the load's W/L, so that o1 sits within 20 mV of da at 6 uA
+XMN2 vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * second-stage load, six tail units
 XMP2A vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -33,13 +35,22 @@ XMP2E vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58
 XMP2F vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Miller capacitor and zero resistor
-* 1.3 pF puts the loop gain above 63 dB at 1 kHz, which the supply rejection needs at ss, -40 C
-XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-* Four units (40 kOhm, about three times 1/gm of the second stage) put the zero in the left half
-* plane near 3 MHz, where it recovers the phase lost to the pole of the load mirror
+* 1.06 pF puts the loop's unity gain near 0.3 MHz. The mirror's degeneration lowers the loop gain
+* and the supply's path into the mirror by the same factor, so PSRR holds at 47.5 dB or more.
+XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* Twelve units (120 kOhm) put the zero near 1.3 MHz, where it recovers the phase lost to the
+* pole of the large load mirror (phase margin 57 to 65 degrees over the corners)
 XRZ1 cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRZ4 rz3 o1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ4 rz3 rz4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ5 rz4 rz5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ6 rz5 rz6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ7 rz6 rz7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ8 rz7 rz8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ9 rz8 rz9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ10 rz9 rz10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ11 rz10 rz11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRZ12 rz11 o1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 .ends sibvref_ea

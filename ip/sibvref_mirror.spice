@@ -2,14 +2,57 @@
 
 .subckt sibvref_mirror vdd vg va vb vref vtemp vt sense vss
 
+* source degeneration, ten res_high_po units (about 100 kOhm) a branch
+* The 0.3 V drop cuts the current mismatch of the 40 um2 units by about 3.4 (gm Rs near 2.4)
+* while the gate load on vg stays that of the first cut. I Rs is Vref times 10/20 at every
+* corner, because the branch current is Vref over Rref.
+XRS1_1 vdd s1_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_3 s1_2 s1_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_4 s1_3 s1_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_5 s1_4 s1_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_6 s1_5 s1_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_7 s1_6 s1_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_8 s1_7 s1_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_9 s1_8 s1_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1_10 s1_9 s1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_1 vdd s2_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_2 s2_1 s2_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_3 s2_2 s2_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_4 s2_3 s2_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_5 s2_4 s2_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_6 s2_5 s2_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_7 s2_6 s2_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_8 s2_7 s2_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_9 s2_8 s2_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2_10 s2_9 s2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_1 vdd s3_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_2 s3_1 s3_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_3 s3_2 s3_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_4 s3_3 s3_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_5 s3_4 s3_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_6 s3_5 s3_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_7 s3_6 s3_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_8 s3_7 s3_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_9 s3_8 s3_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3_10 s3_9 s3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_1 vdd s4_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_2 s4_1 s4_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_3 s4_2 s4_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_4 s4_3 s4_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_5 s4_4 s4_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_6 s4_5 s4_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_7 s4_6 s4_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_8 s4_7 s4_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_9 s4_8 s4_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4_10 s4_9 s4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+
 * mirror units, one common-centroid array
-* gm/ID 8, 0.3 uA/um at L=4, tt
-* Units of 160 um2 halved the spread but loaded vg with 4 pF, which left the loop too little
-* large-signal margin to settle from the start-up's overshoot, so the units stay at 40 um2.
-XM1 d1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 d2 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3 d3 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 d4 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/ID 8, 0.3 uA/um at L=4, tt; 40 um2 keeps the gate load on vg near 1.5 pF
+XM1 d1 vg s1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 d2 vg s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3 d3 vg s3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 d4 vg s4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -20,8 +63,16 @@ XMC2 vb vc d2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC4 vtemp vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* bias source, a third of a unit for about 1 uA
-XM5 vbn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
+* bias and sense sources, a third of a unit on three times the degeneration
+* Three 0.69 x 200 segments give about 290 kOhm, so each source carries about 1 uA.
+XRS5_1 vdd s5_1 vss sky130_fd_pr__res_high_po w=0.69 l=200
+XRS5_2 s5_1 s5_2 vss sky130_fd_pr__res_high_po w=0.69 l=200
+XRS5_3 s5_2 s5 vss sky130_fd_pr__res_high_po w=0.69 l=200
+XM5 vbn vg s5 vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XRS6_1 vdd s6_1 vss sky130_fd_pr__res_high_po w=0.69 l=200
+XRS6_2 s6_1 s6_2 vss sky130_fd_pr__res_high_po w=0.69 l=200
+XRS6_3 s6_2 s6 vss sky130_fd_pr__res_high_po w=0.69 l=200
+XM6 sense vg s6 vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 * NMOS bias diode and sinks
 * gm/ID 11, 1 uA/um at L=4, tt
@@ -34,11 +85,8 @@ XMN3 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XMT vt vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode gate diode
-* A long, narrow device in strong inversion puts vc low enough that the mirror units keep 0.3 V
-* of Vsd above saturation at ss, 1.62 V, -40 C, while the cascodes keep 0.2 V
-XMCB vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* start-up sense source, a third of a unit for about 1 uA
-XM6 sense vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
+* A long, narrow device in strong inversion sets vc below the degenerated sources by enough
+* to split the headroom between the units and the cascodes at ss, 1.62 V, -40 C
+XMCB vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=9 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends sibvref_mirror

@@ -3,7 +3,7 @@
 
 .subckt sibvref_resistors va vb ve2 vref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss
 
-* R2A, CTAT branch of Q1, 41 units for k = 20/41
+* R2A, CTAT branch of Q1, 43 units for k = 21/43
 XR2A1 va R2A_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2A2 R2A_1 R2A_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2A3 R2A_2 R2A_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -44,9 +44,11 @@ XR2A37 R2A_36 R2A_37 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2A38 R2A_37 R2A_38 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2A39 R2A_38 R2A_39 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2A40 R2A_39 R2A_40 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XR2A41 R2A_40 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR2A41 R2A_40 R2A_41 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR2A42 R2A_41 R2A_42 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR2A43 R2A_42 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* R2B, CTAT branch of Q2, 41 units
+* R2B, CTAT branch of Q2, 43 units
 XR2B1 vb R2B_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2B2 R2B_1 R2B_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2B3 R2B_2 R2B_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -87,9 +89,11 @@ XR2B37 R2B_36 R2B_37 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2B38 R2B_37 R2B_38 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2B39 R2B_38 R2B_39 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR2B40 R2B_39 R2B_40 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XR2B41 R2B_40 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR2B41 R2B_40 R2B_41 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR2B42 R2B_41 R2B_42 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR2B43 R2B_42 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* Rref, 20 units for 3 uA at 0.600 V
+* Rref, 21 units for about 2.9 uA at 0.600 V
 XRREF1 vref RREF_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRREF2 RREF_1 RREF_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRREF3 RREF_2 RREF_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -109,33 +113,41 @@ XRREF16 RREF_15 RREF_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRREF17 RREF_16 RREF_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRREF18 RREF_17 RREF_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRREF19 RREF_18 RREF_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRREF20 RREF_19 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRREF20 RREF_19 RREF_20 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRREF21 RREF_20 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* trim string, 16 units carrying the taps
-XRT1 t14 t15 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT2 t13 t14 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT3 t12 t13 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT4 t11 t12 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT5 t10 t11 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT6 t9 t10 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT7 t8 t9 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT8 t7 t8 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT9 t6 t7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT10 t5 t6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT11 t4 t5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT12 t3 t4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT13 t2 t3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT14 t1 t2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT15 t0 t1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRT16 vb t0 vss sky130_fd_pr__res_high_po w=0.69 l=20
+* trim string, 24 units, the upper 16 nodes carrying the taps
+XRT1 ts_1 ts vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT2 ts_2 ts_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT3 ts_3 ts_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT4 ts_4 ts_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT5 ts_5 ts_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT6 ts_6 ts_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT7 ts_7 ts_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT8 t15 ts_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT9 t14 t15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT10 t13 t14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT11 t12 t13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT12 t11 t12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT13 t10 t11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT14 t9 t10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT15 t8 t9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT16 t7 t8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT17 t6 t7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT18 t5 t6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT19 t4 t5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT20 t3 t4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT21 t2 t3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT22 t1 t2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT23 t0 t1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRT24 vb t0 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* trim shunt, 3 units across the string for a step of about 0.5% of R_low
-XRP1 vb t15 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRP2 vb t15 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRP3 vb t15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+* trim shunt, 2 units across the string for a step of about 0.5% of R_low
+XRP1 vb ts vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRP2 vb ts vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * main part of R_low, 4 units
-XRM1 t15 RM_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRM1 ts RM_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM2 RM_1 RM_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM3 RM_2 RM_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM4 RM_3 ve2 vss sky130_fd_pr__res_high_po w=0.69 l=20

@@ -124,6 +124,25 @@ def settle_time(times, values, final, tolerance, start=0.0):
     return max(0.0, last_out - start)
 
 
+# Loop check: the amplifier's inputs agree and Q1 conducts. A zero-current point has va
+# and vs both near 0 V and equal, so the difference alone does not catch it.
+LOOP_ERROR_LIMIT = 5e-3
+DIODE_FLOOR = 0.3
+
+
+def loop_regulates(va, vs, limit=LOOP_ERROR_LIMIT, floor=DIODE_FLOOR):
+    """True where the reference loop regulates: |vs - va| within limit and va above floor (volts)."""
+    if va is None or vs is None:
+        raise MeasureError("missing va or vs")
+    try:
+        va, vs = float(va), float(vs)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"garbled va or vs: {error}") from error
+    if math.isnan(va) or math.isnan(vs) or math.isinf(va) or math.isinf(vs):
+        raise MeasureError("va or vs is not finite")
+    return abs(vs - va) <= limit and va >= floor
+
+
 def pick_code(vrefs, target):
     """Trim code whose Vref is nearest the target; on a tie the lower code wins."""
     if not vrefs:

@@ -2,13 +2,16 @@
 
 import cmath
 import math
+import os
 
 import pytest
 
 from sibvref.measure import (
+    LOOP_ERROR_LIMIT,
     MeasureError,
     box_tc_ppm,
     gain_db_at,
+    loop_regulates,
     phase_margin,
     pick_code,
     read_columns,
@@ -207,3 +210,42 @@ def test_read_columns_refuses_garbled_files(tmp_path):
         read_columns(path, ["a"])
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "missing.txt", ["a"])
+
+
+# loop check
+def _recorded_points():
+    path = os.path.join(os.path.dirname(__file__), "cases", "operating_points_sf_0c.txt")
+    points = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#") or not line.strip():
+                continue
+            tag, name, _, value = line.split()
+            points.setdefault(tag, {})[name] = float(value)
+    return points
+
+
+def test_loop_check_passes_the_recorded_regulating_point():
+    point = _recorded_points()["regulating"]
+    assert loop_regulates(point["va"], point["vs"])
+
+
+def test_loop_check_rejects_the_recorded_zero_current_point():
+    point = _recorded_points()["zero"]
+    assert abs(point["vs"] - point["va"]) < LOOP_ERROR_LIMIT
+    assert not loop_regulates(point["va"], point["vs"])
+
+
+def test_loop_check_rejects_a_difference_past_the_limit_either_way():
+    assert not loop_regulates(0.68, 0.68 + 1.2 * LOOP_ERROR_LIMIT)
+    assert not loop_regulates(0.68, 0.68 - 1.2 * LOOP_ERROR_LIMIT)
+    assert loop_regulates(0.68, 0.68 + 0.8 * LOOP_ERROR_LIMIT)
+    assert loop_regulates(0.68, 0.68 - 0.8 * LOOP_ERROR_LIMIT)
+
+
+def test_loop_check_fails_on_missing_or_garbled_readings():
+    for va, vs in ((None, 0.68), (0.68, None), (math.nan, 0.68), (0.68, math.inf)):
+        with pytest.raises(MeasureError):
+            loop_regulates(va, vs)
+    with pytest.raises(MeasureError):
+        loop_regulates("0.6x8", 0.68)

@@ -1,7 +1,7 @@
 sibvref start-up coverage with the mirror gate forced
 .include $ROOT/ip/sibvref.spice
 .include $ROOT/ip/sibvref_core.spice
-.param trim_code=8 tp_on=0 tp_channel=0
+.param trim_code=7 tp_on=0 tp_channel=0
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/port_static.inc

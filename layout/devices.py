@@ -1,0 +1,454 @@
+# SKY130 devices for the sibvref layout
+
+import os
+from dataclasses import dataclass, field
+
+import gdstk
+
+# Lengths are integer nanometres inside this module and micrometres at its interface,
+# so every rule and offset stays exact on the 5 nm grid.
+GRID = 5
+
+LAYER = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "rpm": (86, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# Cut size and space
+CUT = {
+    "licon": (170, 170),
+    "mcon": (170, 190),
+    "via1": (150, 170),
+    "via2": (200, 200),
+    "via3": (200, 200),
+}
+METALS = ["met1", "met2", "met3", "met4"]
+VIAS = {"met1": "via1", "met2": "via2", "met3": "via3"}
+
+# Device rules (nm)
+DIFF_SPACE = 270
+SD_LENGTH = 290
+GATE_HEAD = 270
+POLY_SPACE = 210
+POLY_END = 130
+DIFF_LICON_ENC = 60
+TAP_LICON_END = 120
+POLY_LICON_ENC = 50
+POLY_LICON_END = 80
+LI_LICON_END = 80
+# Gate contacts sit 0.32 um above the diffusion, more than licon.14 needs, so that
+# the gate pad clears the first source strip on metal1.
+GATE_CONTACT_GAP = 320
+NPC_ENC = 100
+M1_MCON_ENC = 30
+M1_MCON_END = 60
+TAP_WIDTH = 290
+PIN_SIZE = 320
+WELL_ENC = 180
+IMPLANT_ENC = 125
+LVTN_ENC = 180
+WELL_WIDTH = 840
+
+# Magic's body of a precision resistor ends 0.08 um inside the marker, and its contact
+# must reach 2.16 um past the body, so each head runs 2.08 um past the marker.
+RES_HEAD = 2080
+RES_SLOT = (190, 2000)
+RES_SLOT_SPACE = 520
+RES_SLOT_ENC = 80
+RES_PSDM_ENC = 110
+RES_NPC_ENC = 95
+RES_RPM_ENC = 200
+RPM_WIDTH = 1270
+
+CAPM_M3_ENC = 140
+CAPM_VIA3_ENC = 140
+CAPM_M3_SPACE = 1340
+CAP_CONTACT_AREA = 1000
+
+PNP_GDS = "libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__pnp_05v5_W3p40L3p40.gds"
+PNP_COLLECTOR_RING = (130, 625)
+PNP_BASE_RING = (945, 1305)
+
+
+@dataclass
+class Pin:
+    x: float
+    y: float
+    box: tuple
+    layer: str = "met1"
+
+
+@dataclass
+class Device:
+    cell: gdstk.Cell
+    pins: dict = field(default_factory=dict)
+    model: str = ""
+    params: dict = field(default_factory=dict)
+
+
+_cache = {}
+
+
+def nm(value):
+    return int(round(value * 1000 / GRID)) * GRID
+
+
+def um(value):
+    return value / 1000
+
+
+def tag(value):
+    text = f"{value:g}"
+    return text.replace(".", "p")
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+
+def row(low, high, size, space, enc=0):
+    count = max(1, (high - low - 2 * enc + space) // (size + space))
+    used = count * size + (count - 1) * space
+    start = low + (high - low - used) // 2 // GRID * GRID
+    return [start + i * (size + space) for i in range(count)]
+
+
+def cuts(cell, layer, x0, y0, x1, y1, enc_x=0, enc_y=0):
+    size, space = CUT[layer]
+    xs = row(x0, x1, size, space, enc_x)
+    ys = row(y0, y1, size, space, enc_y)
+    for x in xs:
+        for y in ys:
+            box(cell, layer, x, y, x + size, y + size)
+    return xs[0], ys[0], xs[-1] + size, ys[-1] + size
+
+
+def pin(x0, y0, x1, y1, layer="met1"):
+    return Pin(um(x0 + x1) / 2, um(y0 + y1) / 2, (um(x0), um(y0), um(x1), um(y1)), layer)
+
+
+def via_stack(cell, x, y, bottom="met1", top="met2"):
+    """Draws a via stack centred on (x, y) in um and returns the bottom pad as a Pin."""
+    cx, cy = nm(x), nm(y)
+    low, high = METALS.index(bottom), METALS.index(top)
+    pads = {"met1": 320, "met2": 320 if high < 2 else 400, "met3": 500, "met4": 500}
+    for metal in METALS[low:high + 1]:
+        half = pads[metal] // 2
+        box(cell, metal, cx - half, cy - half, cx + half, cy + half)
+    for metal in METALS[low:high]:
+        half = CUT[VIAS[metal]][0] // 2
+        box(cell, VIAS[metal], cx - half, cy - half, cx + half, cy + half)
+    half = pads[bottom] // 2
+    return pin(cx - half, cy - half, cx + half, cy + half, bottom)
+
+
+def wire(cell, layer, start, end, width=0.32):
+    """Draws a straight horizontal or vertical wire between two points in um."""
+    (xa, ya), (xb, yb) = (nm(start[0]), nm(start[1])), (nm(end[0]), nm(end[1]))
+    half = nm(width) // 2
+    if xa != xb and ya != yb:
+        raise ValueError("wire must be horizontal or vertical")
+    box(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+def label(cell, text, x, y, layer="met1", box_um=None):
+    """Marks a port: text on the layer's label purpose, and a pin shape where a box is given."""
+    cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+    if box_um is not None:
+        x0, y0, x1, y1 = box_um
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=PIN[layer][0], datatype=PIN[layer][1]))
+
+
+def _contact_strip(cell, cx, y0, y1, licon_enc):
+    # Fill the strip with licons
+    _, ly0, _, ly1 = cuts(cell, "licon", cx - 85, y0, cx + 85, y1, 0, licon_enc)
+
+    # Cover them with li, 80 nm past the ends (li.5)
+    li0, li1 = ly0 - LI_LICON_END, ly1 + LI_LICON_END
+    box(cell, "li", cx - 115, li0, cx + 115, li1)
+
+    # Add mcons for the metal1 strip
+    _, my0, _, my1 = cuts(cell, "mcon", cx - 85, li0, cx + 85, li1)
+    return my0 - M1_MCON_END, my1 + M1_MCON_END
+
+
+def mosfet(model, w, l, nf=1, shared=True):
+    """Draws a MOSFET with nf fingers of w/nf each, and a tap on either side.
+
+    The fingers share their source and drain diffusion when shared is true,
+    otherwise each finger has its own diffusion island."""
+    key = ("mosfet", model, w, l, nf, shared)
+    if key in _cache:
+        return _cache[key]
+
+    pmos = "pfet" in model
+    lvt = model.endswith("_lvt")
+    length = nm(l)
+    finger = nm(w) // nf // GRID * GRID
+    short = model.replace("sky130_fd_pr__", "")
+    name = f"{short}_w{tag(w)}_l{tag(l)}" + (f"_nf{nf}" if nf > 1 else "") + ("" if shared or nf == 1 else "_split")
+    cell = gdstk.Cell(name)
+
+    # Place sources, drains and gates along x
+    inner = max(SD_LENGTH, -(-(GATE_HEAD + POLY_SPACE - length) // 10) * 10)
+    regions, gates, islands = [], [], []
+    x = 0
+    if shared:
+        regions.append((x, x + SD_LENGTH, "s"))
+        x += SD_LENGTH
+        for index in range(nf):
+            gates.append(x)
+            x += length
+            size = SD_LENGTH if index == nf - 1 else inner
+            regions.append((x, x + size, "d" if index % 2 == 0 else "s"))
+            x += size
+        islands.append((0, x))
+    else:
+        for index in range(nf):
+            start = x
+            regions.append((x, x + SD_LENGTH, "s"))
+            x += SD_LENGTH
+            gates.append(x)
+            x += length
+            regions.append((x, x + SD_LENGTH, "d"))
+            x += SD_LENGTH
+            islands.append((start, x))
+            x += DIFF_SPACE
+        x -= DIFF_SPACE
+    right = x
+
+    # Draw the diffusion
+    for x0, x1 in islands:
+        box(cell, "diff", x0, 0, x1, finger)
+
+    # Draw gates with contacted heads above the diffusion
+    contact_y = finger + GATE_CONTACT_GAP
+    poly_top = contact_y + 170 + POLY_LICON_END
+    contacts = []
+    for gate in gates:
+        box(cell, "poly", gate, -POLY_END, gate + length, poly_top)
+        if length < GATE_HEAD:
+            head = (gate + length // 2 - GATE_HEAD // 2) // GRID * GRID
+            box(cell, "poly", head, contact_y - POLY_LICON_END, head + GATE_HEAD, poly_top)
+            xs = [head + POLY_LICON_ENC]
+        else:
+            xs = row(gate, gate + length, 170, 170, POLY_LICON_ENC)
+        for cx in xs:
+            box(cell, "licon", cx, contact_y, cx + 170, contact_y + 170)
+        contacts += xs
+    box(cell, "npc", contacts[0] - NPC_ENC, contact_y - NPC_ENC, contacts[-1] + 170 + NPC_ENC, contact_y + 170 + NPC_ENC)
+
+    # Join the heads on li to a gate pad left of the first drain
+    gate_x = SD_LENGTH // 2 - 100
+    box(cell, "li", gate_x - 85, contact_y, contacts[-1] + 170 + LI_LICON_END, contact_y + 170)
+    box(cell, "mcon", gate_x - 85, contact_y, gate_x + 85, contact_y + 170)
+    gate_pad = (gate_x - 175, contact_y + 85 - PIN_SIZE // 2, gate_x + 175, contact_y + 85 + PIN_SIZE // 2)
+    box(cell, "met1", *gate_pad)
+
+    # Run sources down to a bus below and drains up to a bus above
+    source_bus = (-600, -280)
+    drain_bus = (contact_y + 370, contact_y + 370 + PIN_SIZE)
+    spans = {"s": [], "d": []}
+    for x0, x1, role in regions:
+        cx = (x0 + x1) // 2
+        m0, m1 = _contact_strip(cell, cx, 0, finger, DIFF_LICON_ENC)
+        if role == "s":
+            box(cell, "met1", cx - 115, source_bus[0], cx + 115, m1)
+        else:
+            box(cell, "met1", cx - 115, m0, cx + 115, drain_bus[1])
+        spans[role].append(cx)
+    ends = {}
+    for role, bus in (("s", source_bus), ("d", drain_bus)):
+        x0, x1 = spans[role][0] - 115, spans[role][-1] + 115
+        if x1 - x0 < PIN_SIZE:
+            middle = (x0 + x1) // 2
+            x0, x1 = middle - PIN_SIZE // 2, middle + PIN_SIZE // 2
+        box(cell, "met1", x0, bus[0], x1, bus[1])
+        ends[role] = (x0, bus[0], x1, bus[1])
+
+    # Add a tap on either side
+    tap_centres = (-DIFF_SPACE - TAP_WIDTH // 2, right + DIFF_SPACE + TAP_WIDTH // 2)
+    tap_pads = []
+    for cx in tap_centres:
+        box(cell, "tap", cx - TAP_WIDTH // 2, 0, cx + TAP_WIDTH // 2, finger)
+        _, ly0, _, ly1 = cuts(cell, "licon", cx - 85, 0, cx + 85, finger, 0, TAP_LICON_END)
+        li0, li1 = ly0 - LI_LICON_END, ly1 + LI_LICON_END
+        box(cell, "li", cx - TAP_WIDTH // 2, li0, cx + TAP_WIDTH // 2, li1)
+        _, my0, _, my1 = cuts(cell, "mcon", cx - 85, li0, cx + 85, li1)
+        y0, y1 = my0 - M1_MCON_END, my1 + M1_MCON_END
+        if y1 - y0 < PIN_SIZE:
+            middle = (y0 + y1) // 2
+            y0, y1 = middle - PIN_SIZE // 2, middle + PIN_SIZE // 2
+        tap_pads.append((cx - PIN_SIZE // 2, y0, cx + PIN_SIZE // 2, y1))
+        box(cell, "met1", *tap_pads[-1])
+
+    # Butt the implants halfway between diffusion and taps
+    device_implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
+    half_gap = DIFF_SPACE // 2
+    box(cell, device_implant, -half_gap, -IMPLANT_ENC, right + half_gap, finger + IMPLANT_ENC)
+    box(cell, tap_implant, -DIFF_SPACE - TAP_WIDTH - IMPLANT_ENC, -IMPLANT_ENC, -half_gap, finger + IMPLANT_ENC)
+    box(cell, tap_implant, right + half_gap, -IMPLANT_ENC, right + DIFF_SPACE + TAP_WIDTH + IMPLANT_ENC, finger + IMPLANT_ENC)
+
+    # Cover the gates with LVTN
+    if lvt:
+        box(cell, "lvtn", gates[0] - LVTN_ENC, -LVTN_ENC, gates[-1] + length + LVTN_ENC, finger + LVTN_ENC)
+
+    # Enclose the device and both n-taps in an n-well
+    if pmos:
+        top = max(finger + WELL_ENC, -WELL_ENC + WELL_WIDTH)
+        box(cell, "nwell", -DIFF_SPACE - TAP_WIDTH - WELL_ENC, -WELL_ENC, right + DIFF_SPACE + TAP_WIDTH + WELL_ENC, top)
+
+    pins = {
+        "d": pin(*ends["d"]),
+        "g": pin(*gate_pad),
+        "s": pin(*ends["s"]),
+        "b": pin(*tap_pads[0]),
+        "b_right": pin(*tap_pads[1]),
+    }
+    device = Device(cell, pins, model, {"w": um(finger * nf), "l": l, "nf": nf})
+    _cache[key] = device
+    return device
+
+
+def res_high_po(l, w=0.69):
+    """Draws a straight res_high_po with its ends on metal1 (pins a at the bottom, b at the top)."""
+    key = ("res_high_po", l, w)
+    if key in _cache:
+        return _cache[key]
+
+    length, width = nm(l), nm(w)
+    cell = gdstk.Cell(f"res_high_po_w{tag(w)}_l{tag(l)}")
+
+    # Draw body, heads and the resistor marker
+    box(cell, "poly", 0, -RES_HEAD, width, length + RES_HEAD)
+    box(cell, "polyres", 0, 0, width, length)
+
+    # Cover body and heads with PSDM, NPC and RPM
+    box(cell, "psdm", -RES_PSDM_ENC, -RES_HEAD - RES_PSDM_ENC, width + RES_PSDM_ENC, length + RES_HEAD + RES_PSDM_ENC)
+    box(cell, "npc", -RES_NPC_ENC, -RES_HEAD - RES_NPC_ENC, width + RES_NPC_ENC, length + RES_HEAD + RES_NPC_ENC)
+    side = max(RES_RPM_ENC, -(-(RPM_WIDTH - width) // 2 // GRID) * GRID)
+    box(cell, "rpm", -side, -RES_HEAD - RES_RPM_ENC, width + side, length + RES_HEAD + RES_RPM_ENC)
+
+    # Contact each head with slots that start at the marker's edge, as Magic writes them,
+    # so that the extracted length equals the marker's
+    slot_w, slot_l = RES_SLOT
+    xs = row(0, width, slot_w, RES_SLOT_SPACE, RES_SLOT_ENC)
+    pins = {}
+    for name, y0 in (("a", -slot_l), ("b", length)):
+        for x in xs:
+            box(cell, "licon", x, y0, x + slot_w, y0 + slot_l)
+        li0, li1 = xs[0] - RES_SLOT_ENC, xs[-1] + slot_w + RES_SLOT_ENC
+        box(cell, "li", li0, y0, li1, y0 + slot_l)
+        middle = (li0 + li1) // 2
+        _, my0, _, my1 = cuts(cell, "mcon", middle - 85, y0, middle + 85, y0 + slot_l)
+        half = max(PIN_SIZE, li1 - li0) // 2
+        pad = (middle - half, my0 - M1_MCON_END, middle + half, my1 + M1_MCON_END)
+        box(cell, "met1", *pad)
+        pins[name] = pin(*pad)
+
+    device = Device(cell, pins, "sky130_fd_pr__res_high_po", {"w": w, "l": l})
+    _cache[key] = device
+    return device
+
+
+def cap_mim(w, l):
+    """Draws a cap_mim_m3_1 of w by l um, both plates brought down to metal1 pads.
+
+    The bottom plate's pad lies left of the capacitor, the top plate's right of it."""
+    key = ("cap_mim", w, l)
+    if key in _cache:
+        return _cache[key]
+
+    width, length = nm(w), nm(l)
+    cell = gdstk.Cell(f"cap_mim_m3_1_w{tag(w)}_l{tag(l)}")
+    middle = length // 2 // GRID * GRID
+
+    # Draw the capacitor and a bottom plate that reaches left to its contact
+    box(cell, "capm", 0, 0, width, length)
+    plate_x0 = -CAPM_M3_ENC - CAP_CONTACT_AREA
+    box(cell, "met3", plate_x0, -CAPM_M3_ENC, width + CAPM_M3_ENC, length + CAPM_M3_ENC)
+    bottom = via_stack(cell, um(plate_x0 + 250), um(middle), "met1", "met3")
+
+    # Cover the capacitor with via3 under a metal4 sheet
+    x0, y0, x1, y1 = cuts(cell, "via3", 0, 0, width, length, CAPM_VIA3_ENC, CAPM_VIA3_ENC)
+    box(cell, "met4", x0 - 65, y0 - 65, x1 + 65, y1 + 65)
+
+    # Take the top plate out on metal4 to a metal3 island, 1.34 um clear of the capacitor (capm.11)
+    island = width + CAPM_M3_SPACE + 350
+    box(cell, "met4", x1 - 500, middle - 250, island + 250, middle + 250)
+    top = via_stack(cell, um(island), um(middle), "met1", "met4")
+
+    device = Device(cell, {"top": top, "bot": bottom}, "sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l})
+    _cache[key] = device
+    return device
+
+
+def _kit_pnp(pdk_root=None):
+    # Read the kit's cell once, so tied and untied variants share one definition
+    if "kit_pnp" not in _cache:
+        root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+        _cache["kit_pnp"] = gdstk.read_gds(os.path.join(root, "sky130A", PNP_GDS)).top_level()[0]
+    return _cache["kit_pnp"]
+
+
+def pnp(tie_base=True, pdk_root=None):
+    """Places the kit's pnp_05v5_W3p40L3p40 by reference and brings its terminals to metal1.
+
+    With tie_base the base ring is joined to the collector ring on li."""
+    key = ("pnp", tie_base)
+    if key in _cache:
+        return _cache[key]
+
+    fixed = _kit_pnp(pdk_root)
+    cell = gdstk.Cell("pnp_05v5_W3p40L3p40" + ("_tied" if tie_base else ""))
+    cell.add(gdstk.Reference(fixed))
+    size = nm(fixed.bounding_box()[1][0])
+
+    # Join base and collector rings on li, left side
+    if tie_base:
+        box(cell, "li", PNP_COLLECTOR_RING[0], size // 2 - 250, PNP_BASE_RING[1], size // 2 + 250)
+
+    # Contact the collector ring along the bottom
+    ring0, ring1 = PNP_COLLECTOR_RING
+    _, my0, _, my1 = cuts(cell, "mcon", 1500, ring0, size - 1500, ring1, 0, 40)
+    collector = (1500 - M1_MCON_ENC - 50, my0 - M1_MCON_END, size - 1500 + M1_MCON_ENC + 50, my1 + M1_MCON_END)
+    box(cell, "met1", *collector)
+    pins = {"c": pin(*collector)}
+
+    # Contact the base ring along the top
+    if not tie_base:
+        base0, base1 = size - PNP_BASE_RING[1], size - PNP_BASE_RING[0]
+        _, my0, _, my1 = cuts(cell, "mcon", 1500, base0, size - 1500, base1, 0, 40)
+        base = (1500 - M1_MCON_ENC - 50, my0 - M1_MCON_END, size - 1500 + M1_MCON_ENC + 50, my1 + M1_MCON_END)
+        box(cell, "met1", *base)
+        pins["b"] = pin(*base)
+
+    # Use the kit's own metal1 over the emitter
+    emitter = [p for p in fixed.polygons if (p.layer, p.datatype) == LAYER["met1"] and p.area() > 1]
+    (ex0, ey0), (ex1, ey1) = emitter[0].bounding_box()
+    pins["e"] = Pin((ex0 + ex1) / 2, (ey0 + ey1) / 2, (ex0, ey0, ex1, ey1))
+
+    device = Device(cell, pins, "sky130_fd_pr__pnp_05v5_W3p40L3p40", {})
+    _cache[key] = device
+    return device
