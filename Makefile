@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff netlists check-netlists gmid sweeps clean
+.PHONY: all setup test signoff layout netlists check-netlists gmid sweeps crossings clean
 
 all: test
 
@@ -23,8 +23,12 @@ setup:
 test: setup check-netlists
 	$(PYTHON) -m pytest -q tests
 
+# Draw the core and its leaves (GDS under build/layout, never committed)
+layout: setup
+	$(PYTHON) layout/sibvref_core.py
+
 # Every sign-off configuration, whole
-signoff: setup check-netlists
+signoff: setup check-netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; signoff run $$config || status=1; \
 	done; exit $$status
@@ -53,9 +57,9 @@ check-netlists:
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-# Runs outside CI: the design-review sweeps and the corner crossings (results in doc/design_review.rst)
+# Runs outside CI: the design-review sweeps (results in doc/design_review.rst)
 SIM := signoff sim signoff/sibvref.toml
-sweeps: setup
+sweeps: setup layout
 	@mkdir -p build/sweeps
 	for corner in tt ss ff; do \
 	  $(SIM) review_forced_vg --corner $$corner --schematic --at temp=-40,27,125 --out build/sweeps/forced_vg_$$corner; \
@@ -65,9 +69,25 @@ sweeps: setup
 	  $(SIM) review_margins --corner ff --schematic --out build/sweeps/margins_ff; \
 	  $(SIM) review_margins --corner ff --schematic --at vdd=1.62 --out build/sweeps/margins_ff_low; \
 	  $(SIM) review_margins --corner ff --schematic --at vdd=1.62 --at temp=-40 --out build/sweeps/margins_ff_cold; \
+	  $(SIM) review_margins --corner fs --schematic --out build/sweeps/margins_fs; \
+	  $(SIM) review_margins --corner sf --schematic --out build/sweeps/margins_sf; \
 	} 2>&1 | tee build/sweeps/margins.log
 	$(SIM) review_mirror_ratio --corner ss --schematic --at temp=-40,27,125 --out build/sweeps/mirror_ratio 2>&1 | tee build/sweeps/mirror_ratio.log
-	$(SIM) startup --corner ss --samples 30 --out build/sweeps/startup_mismatch 2>&1 | tee build/sweeps/startup_mismatch.log
+	$(SIM) review_mismatch --corner tt --schematic --samples 30 --out build/sweeps/mismatch 2>&1 | tee build/sweeps/mismatch.log
+	for corner in ss ff fs; do \
+	  $(SIM) review_loop_current --corner $$corner --schematic --at vos=0.015,0,-0.04,-0.08,-0.12 --out build/sweeps/loop_current_$$corner; \
+	done 2>&1 | tee build/sweeps/loop_current.log
+	for corner in ss fs sf; do \
+	  $(SIM) startup --corner $$corner --schematic --samples 30 --out build/sweeps/startup_mismatch_$$corner; \
+	done 2>&1 | tee build/sweeps/startup_mismatch.log
+	$(SIM) trim --corner tt --schematic --samples 30 --out build/sweeps/trim_mismatch 2>&1 | tee build/sweeps/trim_mismatch.log
+
+# Runs outside CI: each block's shortest bench at the crossings of the passives against the
+# transistors (configuration benches/review/crossings.toml)
+crossings: setup layout
+	@mkdir -p build/sweeps
+	signoff sim benches/review/crossings.toml dc loop buffer port startup --corner ss_low,ff_high \
+	  --out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from sibvref.measure import MeasureError, read_columns, settle_time
+from sibvref.measure import MeasureError, read_columns, startup_time
 
 
 def main():
@@ -21,9 +21,10 @@ def main():
     try:
         times, columns = read_columns(path, ["vref"])
         final = columns["vref"][-1]
+        settle = startup_time(times, columns["vref"], args.band)
         if not 0.3 < final < 0.9:
-            raise MeasureError(f"Vref ends at {final:.4f} V: the reference did not start")
-        settle = settle_time(times, columns["vref"], final, args.band * final)
+            print(f"startup_settle: Vref ends at {final:.4f} V, so it did not start; the run's length "
+                  "stands as its settling time", file=sys.stderr)
     except MeasureError as error:
         print(f"startup_settle: {error}", file=sys.stderr)
         return 1

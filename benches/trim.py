@@ -31,7 +31,6 @@ def deck(body, supply="{vdd}"):
 .include {environment("SIGNOFF_HEADER")}
 .include {environment("SIGNOFF_NETLIST")}
 .include {root}/ip/sibvref.spice
-.include {root}/ip/sibvref_core.spice
 .param trim_code=7 tp_on=0 tp_channel=0
 Vdd vdd 0 {supply}
 .include {root}/benches/macro.inc

@@ -11,7 +11,7 @@ MAIN_UNITS = 4
 SECTION_UNITS = 24
 UNTAPPED_UNITS = 8
 PARALLEL_UNITS = 2
-DUMMY_UNITS = 4
+DUMMY_UNITS = 6
 
 
 def chain(name, top, bottom, count, lines):

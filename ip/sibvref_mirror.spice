@@ -47,6 +47,10 @@ XRS4_8 s4_7 s4_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS4_9 s4_8 s4_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS4_10 s4_9 s4 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
+* array end dummies, ends and body on vss
+XRSD1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+
 * mirror units, one common-centroid array
 * gm/ID 8, 0.3 uA/um at L=4, tt; 40 um2 keeps the gate load on vg near 1.5 pF
 XM1 d1 vg s1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -157,5 +157,7 @@ XRD1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD3 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD4 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD5 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD6 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 .ends sibvref_resistors

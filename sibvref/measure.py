@@ -124,6 +124,18 @@ def settle_time(times, values, final, tolerance, start=0.0):
     return max(0.0, last_out - start)
 
 
+def startup_time(times, values, band=0.01, low=0.3, high=0.9):
+    """Time after which Vref stays within band (a share) of its final value.
+
+    A run whose final value lies outside low to high volts never started, so its settling time
+    is at least the whole record, and the record's length is returned."""
+    times, values = _check_series(times, values)
+    final = values[-1]
+    if not low < final < high:
+        return times[-1] - times[0]
+    return settle_time(times, values, final, band * final, times[0])
+
+
 # Loop check: the amplifier's inputs agree and Q1 conducts. A zero-current point has va
 # and vs both near 0 V and equal, so the difference alone does not catch it.
 LOOP_ERROR_LIMIT = 5e-3

@@ -50,10 +50,19 @@ def device_powers(lines):
     return total, devices
 
 
+def block_of(path):
+    """The block a device belongs to. An extracted core is flat, so its devices count as core."""
+    parts = short_name(path)
+    if parts and parts[0] in BLOCKS:
+        return parts[0]
+    if ".xcore." in f".{path}.":
+        return "core"
+    return "other"
+
+
 def block_shares(devices):
     """Each block's integrated noise, V rms."""
-    blocks = {block: 0.0 for block in BLOCKS + ["other"]}
+    blocks = {block: 0.0 for block in BLOCKS + ["core", "other"]}
     for device, power in devices.items():
-        parts = short_name(device)
-        blocks[parts[0] if parts and parts[0] in BLOCKS else "other"] += power
+        blocks[block_of(device)] += power
     return {block: math.sqrt(power) for block, power in blocks.items()}

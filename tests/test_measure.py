@@ -16,6 +16,7 @@ from sibvref.measure import (
     pick_code,
     read_columns,
     settle_time,
+    startup_time,
     tian_loop_gain,
     two_point_error_c,
 )
@@ -167,6 +168,25 @@ def test_settle_time_refuses_a_record_that_ends_outside():
     times = [0, 1, 2]
     with pytest.raises(MeasureError):
         settle_time(times, [0, 0.3, 0.5], 0.6, 0.006)
+
+
+def test_startup_time_of_a_reference_that_starts():
+    times = [k * 1e-6 for k in range(301)]
+    values = [0.6 * (1 - math.exp(-t / 10e-6)) for t in times]
+    assert startup_time(times, values) == pytest.approx(46e-6, abs=1.5e-6)
+
+
+def test_startup_time_of_a_reference_that_stays_off_is_the_whole_record():
+    times = [k * 1e-6 for k in range(301)]
+    assert startup_time(times, [0.003] * 301) == pytest.approx(300e-6)
+    assert startup_time(times, [1.2] * 301) == pytest.approx(300e-6)
+
+
+def test_startup_time_fails_on_a_garbled_record():
+    with pytest.raises(MeasureError):
+        startup_time([0, 1e-6], [0.6, float("nan")])
+    with pytest.raises(MeasureError):
+        startup_time(None, [0.6, 0.6])
 
 
 # tap pick

@@ -42,3 +42,17 @@ def test_listing_without_total_fails():
 def test_garbled_listing_fails():
     with pytest.raises(MeasureError):
         device_powers(["onoise_total = 1e-6", "this is not a noise listing"])
+
+
+def test_extracted_core_devices_count_as_core():
+    devices = {
+        "xdut.xopen.xcore.x3": 9e-12,
+        "xdut.xopen.xcore.xea.xmb": 16e-12,
+        "xdut.xopen.xstartup.xms": 0.0,
+        "xdut.xvdd_filter": 1e-12,
+    }
+    shares = block_shares(devices)
+    assert shares["core"] == pytest.approx(3e-6)
+    assert shares["ea"] == pytest.approx(4e-6)
+    assert shares["startup"] == 0
+    assert shares["other"] == pytest.approx(1e-6)

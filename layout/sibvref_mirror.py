@@ -1,0 +1,470 @@
+#!/usr/bin/env python3
+# Current mirror layout for sibvref
+
+import math
+import os
+import sys
+
+import gdstk
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import devices  # noqa: E402
+import netlist  # noqa: E402
+
+CELL = "sibvref_mirror"
+ROOT = os.path.dirname(HERE)
+OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
+
+UNITS = ["XM1", "XM2", "XM3", "XM4"]
+DUMMIES = ["XMD1", "XMD2"]
+BRANCH_ORDER = [0, 1, 2, 3, 3, 2, 1, 0]
+RESISTOR_DUMMIES = ["XRSD1", "XRSD2"]
+
+UNIT_PITCH = 1.2
+BAND_PITCH = 1.2
+TRACK = 0.6
+WIRE = 0.3
+PAD = 0.32
+DEVICE_GAP = 1.0
+ARRAY_GAP = 2.0
+CHANNEL_CLEARANCE = 0.45
+STUB = 1.2
+VIA_DROP = 0.85
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def via(cell, x, y):
+    devices.via_stack(cell, snap(x), snap(y), "met1", "met2")
+
+
+def vline(cell, x, y0, y1, layer="met1", width=WIRE):
+    devices.wire(cell, layer, (snap(x), snap(y0)), (snap(x), snap(y1)), width)
+
+
+def hline(cell, y, x0, x1, layer="met2", width=WIRE):
+    devices.wire(cell, layer, (snap(x0), snap(y)), (snap(x1), snap(y)), width)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    spec = devices.LAYER[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=spec[0], datatype=spec[1]))
+
+
+class Spot:
+    """One device instance, placed once its row height is known."""
+
+    def __init__(self, device, x, rotation=0):
+        self.device = device
+        self.x = snap(x)
+        self.y = None
+        self.rotation = rotation
+
+    def _turn(self, px, py):
+        if self.rotation:
+            px, py = -py, px
+        return self.x + px, self.y + py
+
+    def box(self, name):
+        x0, y0, x1, y1 = self.device.pins[name].box
+        (ax, ay), (bx, by) = self._turn(x0, y0), self._turn(x1, y1)
+        return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+
+    def centre(self, name):
+        x0, y0, x1, y1 = self.box(name)
+        return (x0 + x1) / 2, (y0 + y1) / 2
+
+    def px(self, name):
+        pin = self.device.pins[name]
+        return self.x + (-pin.y if self.rotation else pin.x)
+
+    def place(self, cell, y):
+        self.y = snap(y)
+        cell.add(gdstk.Reference(self.device.cell, (self.x, self.y), rotation=math.pi / 2 if self.rotation else 0))
+
+    def layer_box(self, layer):
+        spec = devices.LAYER[layer]
+        boxes = [p.bounding_box() for p in self.device.cell.polygons if (p.layer, p.datatype) == spec]
+        (ax, ay) = self._turn(min(b[0][0] for b in boxes), min(b[0][1] for b in boxes))
+        (bx, by) = self._turn(max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+        return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+
+
+class Channel:
+    """Horizontal met2 tracks, one per net, reached by met1 drops from the pins."""
+
+    def __init__(self, direction):
+        self.direction = direction
+        self.pins = []
+        self.track = {}
+
+    def add(self, net, x, y):
+        # y may be a callable, read when the channel is drawn
+        self.pins.append((net, snap(x), y))
+
+    def allocate(self):
+        spans = {}
+        for net, x, _ in self.pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+            for index, end in enumerate(ends):
+                if low - end >= TRACK + PAD:
+                    ends[index] = high
+                    self.track[net] = index
+                    break
+            else:
+                self.track[net] = len(ends)
+                ends.append(high)
+        self.spans = spans
+        return len(ends)
+
+    def y(self, net):
+        return snap(self.base + self.direction * self.track[net] * TRACK)
+
+    def draw(self, cell, base):
+        self.base = base
+        for net, (low, high) in self.spans.items():
+            if high > low:
+                hline(cell, self.y(net), low, high)
+        for net, x, y in self.pins:
+            y = y() if callable(y) else y
+            vline(cell, x, y, self.y(net))
+            via(cell, x, self.y(net))
+
+    def far(self):
+        count = max(self.track.values()) + 1 if self.track else 1
+        return snap(self.base + self.direction * (count - 1) * TRACK)
+
+
+def chain(circuit, prefix, start):
+    """Orders a series string from its start node: (instance, node in, node out)."""
+    units = [inst for name, inst in circuit.instances.items() if name.startswith(prefix)]
+    order, node = [], start
+    while units:
+        unit = next(u for u in units if node in u.nodes[:2])
+        units.remove(unit)
+        first, second = unit.nodes[:2]
+        following = second if first == node else first
+        order.append((unit, node, following))
+        node = following
+    return order
+
+
+def strap_source(cell, spot, tap="b"):
+    # Join the source bus to the tap beside it
+    sx0, sy0, sx1, sy1 = spot.box("s")
+    tx0, ty0, tx1, _ = spot.box(tap)
+    rect(cell, "met1", min(tx0, sx0), sy0, max(tx1, sx1), sy1)
+    rect(cell, "met1", tx0, sy0, tx1, ty0 + 0.01)
+
+
+def strap_diode(cell, spot):
+    # Join the gate pad to the drain bus over the gate heads
+    gx0, gy0, _, _ = spot.box("g")
+    _, _, dx1, dy1 = spot.box("d")
+    rect(cell, "met1", gx0, gy0, dx1, dy1)
+
+
+def strap_dummy(cell, spot):
+    strap_diode(cell, spot)
+    tx0, _, tx1, ty1 = spot.box("b")
+    gx0, gy0, _, _ = spot.box("g")
+    rect(cell, "met1", tx0, ty1 - 0.01, tx1, gy0 + PAD)
+    rect(cell, "met1", tx0, gy0, gx0 + 0.01, gy0 + PAD)
+    strap_source(cell, spot)
+
+
+def build():
+    circuit = netlist.read(CELL)
+    inst = circuit.instances
+    cell = gdstk.Cell(CELL)
+
+    # Size the devices from the netlist
+    unit = inst[UNITS[0]]
+    finger = unit.params["w"] / 2
+    unit_device = devices.mosfet(unit.model, finger, unit.params["l"])
+    dummy = inst[DUMMIES[0]]
+    dummy_fingers = round(dummy.params["w"] / finger)
+    dummy_device = devices.mosfet(dummy.model, dummy.params["w"], dummy.params["l"], nf=dummy_fingers)
+    cascode_of = {}
+    for name in UNITS:
+        drain = inst[name].nodes[0]
+        cascode_of[name] = next(c for c in inst.values() if c.name.upper().startswith("XMC") and c.nodes[2] == drain)
+    cascode = cascode_of[UNITS[0]]
+    cascode_device = devices.mosfet(cascode.model, cascode.params["w"] / 2, cascode.params["l"])
+
+    def single(name):
+        item = inst[name]
+        return devices.mosfet(item.model, item.params["w"], item.params["l"])
+
+    # Order the degeneration strings across the array
+    strings = [chain(circuit, f"XRS{index + 1}_", "vdd") for index in range(len(UNITS))]
+    per_branch = len(strings[0])
+    assert per_branch % 2 == 0, "each string must start and end at the bottom of the array"
+    pattern = BRANCH_ORDER * (per_branch // 2)
+    resistor = inst[strings[0][0][0].name.upper()]
+    unit_resistor = devices.res_high_po(resistor.params["l"], resistor.params["w"])
+    dummy_resistor = inst[RESISTOR_DUMMIES[0]]
+    dummy_resistor_device = devices.res_high_po(dummy_resistor.params["l"], dummy_resistor.params["w"])
+    array = [(RESISTOR_DUMMIES[0], None)]
+    taken = [0] * len(UNITS)
+    for branch in pattern:
+        array.append((branch, strings[branch][taken[branch]]))
+        taken[branch] += 1
+    array.append((RESISTOR_DUMMIES[1], None))
+    print(f"array of {len(array)} resistor units, {per_branch} a branch")
+
+    # Order the long source resistors in six rows, the two supply ends joined in the middle
+    long_strings = [chain(circuit, "XRS5_", "vdd"), chain(circuit, "XRS6_", "vdd")]
+    long_rows = list(reversed(long_strings[0])) + long_strings[1]
+    long_device = devices.res_high_po(long_rows[0][0].params["l"], long_rows[0][0].params["w"])
+    assert len(long_strings[0]) % 2 == 1, "each long string must end at the right"
+
+    # Place columns along x
+    band_left = 1.2
+    band_spots = []
+    bx0 = -long_device.cell.bounding_box()[1][1]
+    for _ in long_rows:
+        band_spots.append(Spot(long_device, band_left - bx0, rotation=1))
+    supply_column = 0.5
+
+    array_x = 1.8
+    array_spots = []
+    for index, (key, _) in enumerate(array):
+        device = dummy_resistor_device if isinstance(key, str) else unit_resistor
+        array_spots.append(Spot(device, array_x + index * UNIT_PITCH))
+    array_right = array_spots[-1].x + unit_resistor.cell.bounding_box()[1][0]
+
+    slot_names = [DUMMIES[0]] + UNITS + UNITS[::-1] + [DUMMIES[1]]
+    slots = []
+    x = array_right + ARRAY_GAP - dummy_device.cell.bounding_box()[0][0]
+    for name in slot_names:
+        device = dummy_device if name in DUMMIES else unit_device
+        slots.append(Spot(device, x))
+        x += device.pins["b_right"].x - device.pins["b"].x
+    cascodes = []
+    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
+        shift = unit_device.pins["d"].x - cascode_device.pins["s"].x
+        cascodes.append((Spot(cascode_device, spot.x + shift), cascode_of[name]))
+    last_tap = slots[-1].x + dummy_device.pins["b_right"].x
+
+    def after(tap, device, gap=DEVICE_GAP):
+        return tap + gap - device.pins["b"].x
+
+    m5 = Spot(single("XM5"), after(last_tap, single("XM5")))
+    m6 = Spot(single("XM6"), m5.x + m5.device.pins["b_right"].x - m5.device.pins["b"].x)
+    mt = Spot(single("XMT"), after(m6.x + m6.device.pins["b_right"].x, single("XMT")))
+    mcb = Spot(single("XMCB"), after(mt.x + mt.device.pins["b_right"].x, single("XMCB")))
+    sinks = []
+    x = after(mcb.x + mcb.device.pins["b_right"].x, single("XMN1"), 2.5)
+    for name in ("XMN1", "XMN2", "XMN3"):
+        sinks.append(Spot(single(name), x))
+        x += single(name).pins["b_right"].x - single(name).pins["b"].x
+    ground_column = sinks[-1].x + sinks[-1].device.pins["b_right"].x + 1.5
+    vc_column = slots[-1].x + 3.0
+    print(f"placed {len(slots)} mirror slots from x = {slots[0].x:.2f} um to {last_tap:.2f} um")
+
+    # Collect the pins of the channel under the rows
+    below = Channel(-1)
+    above_array = Channel(+1)
+    between = Channel(+1)
+    outputs = Channel(+1)
+
+    for index, (key, link) in enumerate(array):
+        spot = array_spots[index]
+        if link is None:
+            below.add("vss", spot.px("a"), lambda s=spot: s.centre("a")[1])
+            continue
+        _, node_in, node_out = link
+        order = strings[key].index(link)
+        bottom, top = (node_in, node_out) if order % 2 == 0 else (node_out, node_in)
+        below.add(bottom, spot.px("a"), lambda s=spot: s.centre("a")[1])
+        above_array.add(top, spot.px("b"), lambda s=spot: s.centre("b")[1])
+
+    below.add("vdd", supply_column, lambda: band_spots[len(long_strings[0]) - 1].centre("b")[1])
+    below.add("vdd", slots[0].px("b"), lambda: slots[0].centre("b")[1])
+    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
+        below.add(inst[name].nodes[2], spot.px("s"), lambda s=spot: s.centre("s")[1])
+    for spot, name in ((m5, "XM5"), (m6, "XM6")):
+        below.add(inst[name].nodes[2], spot.px("s"), lambda s=spot: s.centre("s")[1])
+    band_right_pad = long_device.pins["a"]
+    source_column = band_spots[0].x - band_right_pad.box[1] + 0.6
+    below.add(long_strings[0][-1][2], source_column, lambda: band_spots[0].centre("a")[1])
+    below.add(long_strings[1][-1][2], band_spots[-1].px("a"), lambda: band_spots[-1].centre("a")[1])
+    for spot in sinks:
+        below.add("vss", spot.px("b"), lambda s=spot: s.centre("b")[1])
+    below.add("vss", sinks[-1].px("b_right"), lambda: sinks[-1].centre("b_right")[1])
+    below.add("vss", ground_column, lambda: below.y("vss"))
+
+    # Collect the pins between the mirror and cascode rows
+    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
+        between.add(inst[name].nodes[0], spot.px("d"), lambda s=spot: s.centre("d")[1])
+    between.add(inst["XM5"].nodes[0], m5.px("d"), lambda: m5.centre("d")[1])
+    between.add(inst["XMN1"].nodes[0], sinks[0].px("d"), lambda: sinks[0].centre("d")[1])
+    for spot, name in zip(sinks[1:], ("XMN2", "XMN3")):
+        between.add(inst[name].nodes[1], spot.px("g"), lambda s=spot: s.centre("g")[1])
+        between.add(inst[name].nodes[0], spot.px("d"), lambda s=spot: s.centre("d")[1])
+    between.add(inst["XMT"].nodes[0], mt.px("d"), lambda: mt.centre("d")[1])
+    between.add(inst["XMCB"].nodes[0], mcb.px("d"), lambda: mcb.centre("d")[1])
+    between.add(inst["XMCB"].nodes[0], vc_column, lambda: between.y(inst["XMCB"].nodes[0]))
+
+    for spot, item in cascodes:
+        outputs.add(item.nodes[0], spot.px("d"), lambda s=spot: s.centre("d")[1])
+
+    below_count = below.allocate()
+    above_count = above_array.allocate()
+    between_count = between.allocate()
+    output_count = outputs.allocate()
+    print(f"channels: {below_count} tracks below, {between_count} between the rows, "
+          f"{output_count} over the cascodes, {above_count} over the array")
+
+    # Place rows along y
+    for row, spot in enumerate(band_spots):
+        spot.place(cell, 0.29 + row * BAND_PITCH)
+    band_top = band_spots[-1].box("a")[3]
+    below_low = band_top + CHANNEL_CLEARANCE + PAD / 2
+    below_base = snap(below_low + (below_count - 1) * TRACK)
+    mirror_y = below_base + PAD / 2 + CHANNEL_CLEARANCE - unit_device.pins["s"].box[1]
+    for spot in slots:
+        spot.place(cell, mirror_y)
+    gate_y = slots[1].centre("g")[1]
+    for spot in (m5, m6):
+        spot.place(cell, gate_y - spot.device.pins["g"].y)
+    mt.place(cell, mirror_y)
+    rail_y = snap(mirror_y + finger / 2)
+    mcb.place(cell, rail_y - mcb.device.pins["b"].y)
+    for spot in sinks:
+        spot.place(cell, mirror_y)
+    array_y = below_base + PAD / 2 + CHANNEL_CLEARANCE - unit_resistor.pins["a"].box[1]
+    for spot in array_spots:
+        spot.place(cell, array_y)
+    between_base = snap(mirror_y + unit_device.pins["d"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
+    between_far = between_base + (between_count - 1) * TRACK
+    cascode_y = between_far + PAD / 2 + CHANNEL_CLEARANCE - cascode_device.pins["s"].box[1]
+    for spot, _ in cascodes:
+        spot.place(cell, cascode_y)
+    outputs_base = snap(cascode_y + cascode_device.pins["d"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
+    above_base = snap(array_y + unit_resistor.pins["b"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
+
+    # Draw the channels
+    below.draw(cell, below_base)
+    between.draw(cell, between_base)
+    outputs.draw(cell, outputs_base)
+    above_array.draw(cell, above_base)
+    top = snap(max(outputs.far(), above_array.far()) + PAD / 2 + CHANNEL_CLEARANCE + STUB)
+
+    # Join the long resistor rows at their ends
+    for row in range(len(band_spots) - 1):
+        lower, upper = band_spots[row], band_spots[row + 1]
+        side = "b" if row % 2 == 0 else "a"
+        x0, y0, x1, _ = lower.box(side)
+        _, _, _, y1 = upper.box(side)
+        rect(cell, "met1", x0, y0, x1, y1)
+    supply_row = band_spots[len(long_strings[0]) - 1]
+    x0, y0, _, y1 = supply_row.box("b")
+    rect(cell, "met1", supply_column - WIRE / 2, y0, x0 + 0.01, y1)
+    x0, y0, x1, y1 = band_spots[0].box("a")
+    rect(cell, "met1", x1 - 0.01, y0, source_column + WIRE / 2, y1)
+
+    # Short the dummy resistors end to end
+    for index, (key, link) in enumerate(array):
+        if link is None:
+            spot = array_spots[index]
+            x0, y0, x1, _ = spot.box("a")
+            _, _, _, y1 = spot.box("b")
+            rect(cell, "met1", x0, y0, x1, y1)
+
+    # Tie the dummy transistors to vdd and strap the diodes
+    strap_dummy(cell, slots[0])
+    strap_dummy(cell, slots[-1])
+    for spot in (mt, mcb, sinks[0]):
+        strap_diode(cell, spot)
+    for spot in [mt, mcb] + sinks:
+        strap_source(cell, spot)
+
+    # Run the gate line along the mirror row
+    gate_spots = slots[1:-1] + [m5, m6]
+    hline(cell, gate_y, gate_spots[0].px("g"), gate_spots[-1].px("g"))
+    for spot in gate_spots:
+        via(cell, spot.px("g"), gate_y)
+
+    # Run vdd through the taps of both pfet rows
+    taps = [spot.px("b") for spot in slots] + [last_tap]
+    for spot in (m5, m6, mt, mcb):
+        taps += [spot.px("b"), spot.px("b_right")]
+    hline(cell, rail_y, taps[0], max(taps))
+    for x in sorted(set(round(t, 3) for t in taps)):
+        via(cell, x, rail_y)
+    cascode_rail = snap(cascode_y + finger / 2)
+    cascode_taps = []
+    for spot, _ in cascodes:
+        cascode_taps += [spot.px("b"), spot.px("b_right")]
+    hline(cell, cascode_rail, cascode_taps[0], last_tap)
+    for x in cascode_taps + [last_tap]:
+        via(cell, x, cascode_rail)
+    vline(cell, last_tap, rail_y, cascode_rail)
+
+    # Join the mirror drains to the cascode sources
+    for spot, (cascode_spot, _) in zip(slots[1:-1], cascodes):
+        vline(cell, spot.px("d"), spot.centre("d")[1], cascode_spot.centre("s")[1])
+
+    # Run the cascode gate line out to the bias diode
+    cascode_gate_y = cascodes[0][0].centre("g")[1]
+    hline(cell, cascode_gate_y, cascodes[0][0].px("g"), vc_column)
+    for spot, _ in cascodes:
+        via(cell, spot.px("g"), cascode_gate_y)
+    via(cell, vc_column, cascode_gate_y)
+    vline(cell, vc_column, between.y(inst["XMCB"].nodes[0]), cascode_gate_y)
+
+    # Merge the n-wells of each pfet row and the implants of each resistor group
+    merged = [
+        ("nwell", slots + [m5, m6, mt, mcb]),
+        ("nwell", [spot for spot, _ in cascodes]),
+        ("psdm", array_spots),
+        ("psdm", band_spots),
+    ]
+    for layer, group in merged:
+        boxes = [spot.layer_box(layer) for spot in group]
+        rect(cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
+             max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    # Bring every port up to a met2 stub on the top edge
+    risers = {
+        "vdd": (supply_column, below.y("vdd")),
+        "vg": (m5.px("g"), gate_y),
+        "sense": (m6.px("d"), m6.centre("d")[1]),
+        "vt": (mt.px("d"), between.y(inst["XMT"].nodes[0])),
+        "vss": (ground_column, below.y("vss")),
+    }
+    for spot, item in cascodes[: len(UNITS)]:
+        risers[item.nodes[0]] = (spot.px("d"), outputs.y(item.nodes[0]))
+    pins = {}
+    for port in circuit.ports:
+        x, y = risers[port]
+        x = snap(x)
+        vline(cell, x, y, top - VIA_DROP)
+        via(cell, x, top - VIA_DROP)
+        rect(cell, "met2", x - 0.25, top - STUB, x + 0.25, top)
+        devices.label(cell, port, x, top - STUB / 2, "met2", (x - 0.25, top - STUB, x + 0.25, top))
+        pins[port] = (round(x, 3), round(top, 3))
+    return cell, pins
+
+
+def main():
+    cell, pins = build()
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    library = gdstk.Library("generated by layout/sibvref_mirror.py", unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(OUTPUT)
+    print("pins: " + ", ".join(f"{name} x = {x:.3f}" for name, (x, _) in pins.items()))
+    print(f"wrote {OUTPUT} ({x1 - x0:.2f} x {y1 - y0:.2f} um, origin {x0:.2f}, {y0:.2f})")
+
+
+if __name__ == "__main__":
+    main()

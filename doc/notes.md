@@ -88,6 +88,69 @@ little margin at the currents above nominal that the start-up's overshoot passes
 large oscillation there does not die out. A 2 pF Miller capacitor would cost the PSRR at ss, so
 the mirror went back to 40 um2 units. All 30 samples then start at tt, ss and ff.
 
+## Input pair at fs, 125 C (tc row, design review R11)
+
+At fs, 1.62 V, 125 C the pair's threshold is only 0.11 V, so the pair (W = 90, L = 3) sat at
+Vsg = 0.07 V with va at 0.50 V and its drains at 0.44 to 0.47 V. It ran 29 to 57 mV above triode,
+and the box TC there was 171 ppm/C. The tail at ss, -40 C needs the opposite, a small Vsg, because
+va is 0.81 V there. Three pairs of about 1100 um2 were tried:
+
+- W = 90, L = 12 moved Vsg up by 0.1 V at fs, but left the tail 56 mV above saturation at ss.
+- W = 280, L = 4 gave the tail 170 mV at ss, but Vsg fell to 15 mV at fs and Vref to 578 mV.
+- W = 160, L = 7 (W/L 23) is kept. With a load in deeper weak inversion (W = 32, L = 16), the pair
+  keeps 91 to 122 mV at fs and the tail 111 mV at ss. The box TC at fs is now 24 ppm/C.
+
+At sf, 1.62 V, -40 C (slow PMOS) the tail keeps only 45 mV. Every row is met there, and the
+margin is recorded in doc/design_review.rst.
+
+## Load mirror pole (phase_margin row)
+
+A first-stage load of W = 48, L = 20 cut the amplifier's offset from 0.58 to 0.52 mV, but its gate
+capacitance put the mirror's pole near 300 kHz, and the loop's phase margin at tt fell from 61 to
+47 degrees. The load went back to W = 32, L = 16.
+
+## Cascode gate after the degeneration (design review R4)
+
+The degeneration drops 0.3 V ahead of each mirror unit, so vc had to move down. With the cascode
+gate diode at W = 0.42, L = 12, MC3 (whose drain is Vref at 0.6 V) kept only 21 mV at fs, 125 C.
+At L = 9 MC3 keeps 125 mV at fs and M1 100 mV at ss.
+
+## Recentring the trim (design review R13)
+
+The nominal pick was code 9, so the reach was lopsided. Adding two thirds of a unit to R2 moved
+the pick to code 7, but it raised k by 1.6% and the box TC at tt rose from 19 to 34 ppm/C, because
+the trim then lands on a more CTAT curve. Only R_low may move the pick without moving the curve,
+and no whole-unit R_low does it with a step below 1.8 mV. Rref and R2 went to 21 and 43 units
+(k up 0.12%), with a string of 24 units under two shunt units and the taps on its upper 16 nodes.
+The pick is now code 7 or 8 at the five corners, with the box TC at 17 to 24 ppm/C.
+
+## Supply rejection at fs (psrr row)
+
+The degeneration lowers the loop gain at 1 kHz to about 52 dB, which left PSRR at fs at 45.8 dB.
+The Miller capacitor was cut from 1.3 to 1.06 pF, which raised PSRR to 47.5 dB at fs, and the
+zero resistor was raised from four to twelve units, which kept the phase margin at 57 degrees or
+more.
+
+## Zero-current operating point (design review R12)
+
+The loop check first compared vs and va alone. An operating point of the macro with the start-up
+left out, reached from nodes set near 0 V, has va at 0.22 mV and vs at 0.25 mV, so it passed. The
+check now also asks for va above 0.3 V, which a conducting Q1 gives at every corner. The record is
+kept in tests/cases/operating_points_sf_0c.txt.
+
+## Start-up fault not caught
+
+With the planted start-up fault, the reference stayed off at ff and fs, and the post script exited
+with an error. signoff counts a run with no figure as an error, not as a failing row, so the fault
+was not caught. A reference that does not start now reports the run's length (300 us) as its
+settling time, which is a lower bound, and the startup row fails.
+
+## Loop gain away from the nominal current (design review R18)
+
+The first version of the bench left the start-up out, and the operating points at most offsets
+were false (the zero-current point, or Vref at 0.26 V). With the start-up in place the loop
+regulates from about 0.85 to 2.1 times the nominal current. Below that the start-up pulls vg.
+
 ## Runs not made yet
 
 The crossing of the passives against the transistors (resistors and capacitors high with ff
