@@ -25,7 +25,7 @@ test: setup check-netlists
 
 # Draw the core and its leaves (GDS under build/layout, never committed)
 layout: setup
-	$(PYTHON) layout/sibvref_core.py
+	$(PYTHON) layout/sibvref_core.py --picture
 
 # Every sign-off configuration, whole
 signoff: setup check-netlists layout

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The table keeps each fault found in the plan of sibvref before design work, with the fix that the
-design carries and the test or run that covers it. Findings R1 to R10 came from the first review of
-the plan, and S1 to S4 from a second reading of the plan and the specification. Runs marked
-"outside CI" were made with ``make sweeps`` (``signoff sim`` on the schematic), and their results
-are recorded in the last column.
+The table keeps each fault found in the plan of sibvref, with the fix that the design carries and
+the test or run that covers it. Findings R1 to R10 came from the first review of the plan, S1 to S4
+from a second reading of the plan and the specification, and R11 to R18 from the review of the
+first cut. Rows in CI run on the extracted core at the five corners. Runs marked "outside CI" were
+made with ``make sweeps`` or ``make crossings`` (``signoff sim`` on the schematic), and their
+results are recorded in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -22,79 +23,83 @@ are recorded in the last column.
        each I R2 and the amplifier sees only its offset, so a start-up that lets go early can leave
        Vref near 0.1 V.
      - The start-up pulls vg low until the sense copy of the branch current, through 800 kOhm of
-       res_high_po, turns on its detector, at 66% to 79% of nominal over the corners.
+       res_high_po, turns on its detector, at 73% to 89% of nominal over the corners.
      - ``startup`` row at every corner in CI. Outside CI, ``review_forced_vg`` at tt, ss and ff and
        -40, 27 and 125 C: the amplifier stops pushing the current up below 51% of nominal at
-       worst (ss, -40 C) and the start-up holds to 78% there, so the margin is at least 27% of
-       nominal, and it pulls under 0.06 nA at nominal. Outside CI, ``startup`` with 30 mismatch
-       samples at tt, ss and ff: every sample settles, in 51.6 to 52.2 us at ss.
+       worst (-40 C) and the start-up holds to 88% at ss, -40 C, so the margin is at least 36.8%
+       of nominal, and it pulls under 0.06 nA at nominal. Outside CI, ``startup`` with 30 mismatch
+       samples at ss, fs and sf: every sample settles, within 55.5, 58.3 and 37.2 us.
    * - R2
      - high
      - The noise budget took the amplifier's noise gain as m and counted M3 alone, so its own
        allocations added to about 170 uV.
      - Cout of 40 pF, and the amplifier's load made of long low-threshold devices whose flicker
-       noise stays below the pair's.
-     - ``noise`` row at every corner, with each block's and the largest devices' shares printed by
-       ``benches/noise_shares.py``.
+       noise stays below the pair's. The mirror's source degeneration also cuts the units' noise.
+     - ``noise`` row at every corner (96 to 131 uV), with each block's and the largest devices'
+       shares printed by ``benches/noise_shares.py``. On the extracted core the core's devices
+       are counted together as one share.
    * - R3
      - high
      - The NMOS second stage holds vg to vss above the dominant pole, so supply ripple reaches the
        mirror whole and only loop gain rejects it.
-     - Loop gain of 59.1 to 64.0 dB at 1 kHz (Miller capacitor of 1.3 pF), tail devices of L = 4
-       for the first stage's own supply rejection.
-     - ``psrr`` row at every corner; ``loop`` prints ``gain_1k_db``.
+     - Loop gain of 48.1 to 54.9 dB at 1 kHz. The mirror's degeneration lowers the loop gain and
+       the supply's path into the mirror by the same factor, so PSRR holds. The Miller capacitor
+       is 1.06 pF.
+     - ``psrr`` row at every corner (47.2 to 51.5 dB); ``loop`` prints ``gain_1k_db``.
    * - R4
      - high
      - At ss, 1.62 V, -40 C a pfet_01v8 mirror and a tail copied from a mirror unit run out of
        headroom, and the test buffer must still read vtemp at 0.86 V.
      - pfet_01v8_lvt mirror, wide weak-inversion tails with their own bias gate, input-pair wells on
-       their sources, amplifier pair at 0.011 uA/um.
-     - Outside CI, ``review_margins`` at ss/1.62/-40, ss/1.62/125, ff/1.98/125, ff/1.62/125 and
-       ff/1.62/-40: every amplifier and mirror device keeps at least 125 mV of Vds above Vdsat.
-       ``port_tracking`` row: the buffer follows all five channels within 0.4 mV at -40 and 125 C
-       at every corner.
+       their sources, and NMOS bias sinks in weak inversion.
+     - Outside CI, ``review_margins``: every amplifier and mirror device keeps at least 101 mV of
+       Vds above Vdsat at ss/1.62/-40, ss/1.62/125, ff/1.98/125, ff/1.62/125 and ff/1.62/-40. At
+       fs/1.62/125 every device keeps 107 mV but the tail-unit diode MT, whose 55 mV is that of a
+       diode-connected device, always saturated. At sf/1.62/-40 the cascode-gate sink MN3 keeps
+       36 mV and the amplifier tail 49 mV, and every row is met there. ``port_tracking`` row: the
+       buffer follows all five channels within 1.9 mV at -40 and 125 C at every corner.
    * - R5
      - high
      - Trimming at 27 C leaves curvature, and M3's drain at 0.60 V against M1 and M2 following VBE
        adds a mirror error of about 30 ppm/C.
-     - Cascoded mirror on one cascode gate, k = 20/41 chosen with the kit's pnp and resistor TC so
-       that the trim lands near the lowest-box-TC curve.
-     - ``tc`` row at every corner. Outside CI, ``review_mirror_ratio`` at ss/1.62 V:
-       I(M3)/I(M1) is within 0.016% from -40 to 125 C.
+     - Cascoded mirror on one cascode gate, and k = 21/43 chosen with the kit's pnp and resistor
+       TC so that the trim lands near the lowest-box-TC curve.
+     - ``tc`` row at every corner (16.9 to 24.4 ppm/C). Outside CI, ``review_mirror_ratio`` at
+       ss/1.62 V: I(M3)/I(M1) is within 0.019% from -40 to 125 C.
    * - R6
      - medium
      - A planned step of 0.75% of R_low gives 2.2 to 2.7 mV at vref, so the nearest code can miss
        vref_typical by luck.
-     - Trim shunt of three units across a 16-unit string, a step of about 0.5% of R_low.
+     - A 24-unit string under two shunt units, a step of about 0.5% of R_low.
      - ``trim`` prints every code's Vref; ``trim_step`` row holds the largest step to 1.8 mV at every
-       corner (1.67 mV).
+       corner (1.62 mV).
    * - R7
      - medium
      - With the loop's true gains the untrimmed 3-sigma spread is past the trim reach.
-     - Not fixed. The amplifier pair is 270 um2 a device. Mirror units of 160 um2 brought the
-       spread to 4.96%, but their gate load broke the start-up, so the units stay at 40 um2 and
-       the spread is 8.5% at 3 sigma (about 50 mV), twice the trim reach of about 25 mV.
-     - ``vref_spread`` stretch row with 30 samples in CI (missed). Both the spread and the trim
-       reach stay open in signoff/pending, and the production screen that reports the share of
-       parts outside the reach is not built yet.
+     - Mirror units with 0.3 V of source degeneration (ten resistor units each) and an amplifier
+       pair of 1120 um2 a device. The spread is 2.8% at 3 sigma, within the 5% of the stretch row.
+       The reach about the nominal code is -11.3 and +12.9 mV against a 1-sigma spread of 4.8 mV,
+       so about 1.4% of parts (normal estimate) stay outside it.
+     - ``vref_spread`` stretch row with 30 samples in CI (met). The share outside the reach is
+       listed in signoff/pending (``trim_reach``) until the model's screen counts it.
    * - R8
      - medium
      - An M3 longer than M1 and M2 breaks the cancellation of the mirror's output conductance and
        costs PSRR.
-     - M1 to M4 are identical units of one array.
+     - M1 to M4 are identical units of one array, each on the same degeneration.
      - ``psrr`` row at every corner.
    * - R9
      - low
      - The intrinsic temperature error is 1.9 C, not 1.5 C, because the branch current falls with
        Rref's TC.
      - Budget of 2.0 C intrinsic.
-     - ``temp_error`` row at every corner (1.8 to 2.1 C).
+     - ``temp_error`` row at every corner (2.06 to 2.23 C).
    * - R10
      - high
      - A tree of small sense switches adds hundreds of kOhm inside the loop at ss, 1.62 V, -40 C.
      - One level of 16 wide transmission gates from a static decoder, 1.5 to 1.8 kOhm at ss,
        -40 C, with no pfet_01v8_lvt in any switch.
-     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (70 and 73 degrees); ``noise``
+     - ``phase_margin_trim_ends`` row at ss with codes 0 and 15 (66.7 and 63.0 degrees); ``noise``
        prints the selector's share.
    * - S1
      - high
@@ -107,9 +112,11 @@ are recorded in the last column.
      - high
      - Only leaf blocks are drawn and checked, so a swap of va and vs in the assembled core layout
        would pass every row.
-     - Not built yet. The core is to be drawn as one cell sibvref_core in a configuration of kind
-       analog, with DRC, LVS and the trim and noise benches on its extracted netlist.
-     - Listed in signoff/pending (``core_layout``, ``core_extracted``).
+     - The core is drawn as one cell, sibvref_core, with its four leaves as subcells, and
+       signoff/core.toml holds it to zero DRC errors and an LVS match. Every row of
+       signoff/sibvref.toml runs on its extracted netlist.
+     - ``core`` configuration in CI, with the planted fault ``ea_inputs_swapped`` (va and vs
+       swapped at the amplifier's pair in the layout script), which LVS catches.
    * - S3
      - medium
      - The port bench selected only channel 3, so a dead decoder, a stuck buffer or swapped
@@ -124,3 +131,94 @@ are recorded in the last column.
      - Not built yet. The controller must fix the key, MSB-first order and the 8-bit field layout,
        and take a frame at the first clk edge with cs_n high, which the master must supply.
      - Listed in signoff/pending (``tac``).
+   * - R11
+     - high
+     - At fs, 1.62 V, 125 C the amplifier's input pair sat about 0.1 V from triode (va 0.50 V, the
+       pair's threshold 0.11 V), and Vref fell 17 mV between 75 and 125 C (box TC 171 ppm/C).
+     - fs and sf are corners of the sign-off. The pair is W = 160, L = 7 (W/L 23), which raises its
+       Vsg at fs while leaving the tail its headroom at ss, and the load (W = 32, L = 16) sits in
+       deep weak inversion, so the pair's drains stay low at 125 C.
+     - Every row at five corners in CI (box TC 24.4 ppm/C at fs). Outside CI,
+       ``review_margins`` at fs and sf (see R4): the pair keeps 107 mV at fs.
+   * - R12
+     - high
+     - The trim bench's operating point at sf, 1.62 V, 0 C converged after gmin stepping to a
+       false Vref of 490 mV, which a start-up transient does not reach.
+     - Every operating-point bench checks that vs - va is within 5 mV and that va is above 0.3 V.
+       A point of the macro with no current has vs and va both near 0 V and equal, so the
+       difference alone would pass it. The trim bench redoes a point that fails from a 10 us
+       supply ramp (300 us transient) and fails if the loop still does not regulate; the plain
+       decks stop with an error.
+     - ``tests/test_measure.py`` on two operating points recorded at sf, 1.62 V, 0 C
+       (``tests/cases/operating_points_sf_0c.txt``): the regulating point passes and the
+       zero-current point, reached with the start-up left out, fails. The check runs in every
+       ``trim``, ``dc``, ``noise``, ``psrr``, ``loop``, ``buffer`` and ``port`` run in CI. The
+       false point of the first cut did not recur at sf in this design.
+   * - R13
+     - high
+     - Trim moves only the PTAT term, so a constant or gain error before trim is trimmed out by a
+       slope of about 5.6 ppm/C per mV. The first cut carried about 12 mV of it (M3 against M1
+       and M2, and the amplifier's offset), and its code range was lopsided about the nominal
+       pick (-13.6 and +9.8 mV).
+     - Mirror degeneration of 0.3 V (M3 against M1 and M2 at 0.40% sigma, 2.4 mV at vref) and an
+       amplifier offset of 0.49 mV sigma (2.9 mV at vref). With Rref against R2 (about 0.5 mV) the
+       non-PTAT error is about 3.8 mV at 1 sigma, 0.3 mV over the plan's budget of 3.5 mV. Rref of 21 units, R2 of 43 and
+       the 24-unit trim string put the nominal pick at code 7 with k within 0.12% of the first
+       cut's.
+     - Outside CI, ``review_mismatch`` with 30 samples at tt: offset 0.49 mV sigma, M3 against M1
+       and M2 0.40%, Vref at code 7 4.8 mV sigma. Outside CI, ``trim`` with 30 samples at tt:
+       every sample is trimmed inside 598.5 to 601.5 mV (599.3 to 600.7 mV) and 60 ppm/C (at most
+       56.5, mean 32.4 ppm/C), with a temperature error of at most 2.56 C, at codes 1 to 12.
+   * - R14
+     - high
+     - dVBE of one unit against eight exceeds VT ln 8 by 0.5 to 1 mV in the kit, which the model's
+       m VT ln 8 would turn into 2.3 to 4.6 mV at vref.
+     - Not built yet. The model bench must measure dVBE(T) of Q1 against the eight Q2 units at
+       their operating currents and use the loop's offset gain.
+     - ``model_agreement`` row, listed in signoff/pending.
+   * - R15
+     - medium
+     - The mean of channels 3 and 5 cancels the buffer's random offset but not its gain error or
+       the systematic offset of its output stage, so a reading 0.85 mV high picks a code whose
+       true Vref is 598.45 mV.
+     - Not built yet. A row must bound the error of the 3-and-5 mean to 0.3 mV at 27 C across
+       mismatch samples, and the screen must take the buffer's gain and systematic offset into
+       its reading.
+     - Listed in signoff/pending (``screen``).
+   * - R16
+     - medium
+     - The sequence reset, key, 8'hB0, key, 8'hD0 locks the controller at the second key, and a
+       tester that stops clk with cs_n high never ends a frame.
+     - Not built yet. A correct key while unlocked must change nothing, and clk runs freely while
+       the tester talks to the port.
+     - Listed in signoff/pending (``tac``, ``sibvref:spec:logic_bench``).
+   * - R17
+     - medium
+     - A planted fault inside the drawn core cannot move a figure of the model, since the model's
+       block benches measure the faulty block too.
+     - Not built yet. The model's fault is to be an inverted trim3 in the tap decoder, which the
+       model takes from the design rather than measures.
+     - Listed in signoff/pending (``fault_circuit_model``).
+   * - R18
+     - medium
+     - With 160 um2 mirror units the loop oscillated in a large-signal cycle at currents above
+       nominal, which the start-up's overshoot passes through, while the phase margin at nominal
+       current looked sound.
+     - The mirror keeps its 40 um2 units, and the degeneration lowers the loop's gain at every
+       current.
+     - Outside CI, ``review_loop_current``: a DC source in series with the amplifier's vs input
+       moves the closed loop to other branch currents. At ss, ff and fs the phase margin is at
+       least 48.3 degrees from 0.85 to 2.1 times the nominal current (ff at 2.1 times; at ss the
+       loop reaches 1.76 times before the mirror runs out of headroom). Below about 0.85 times
+       the start-up pulls vg and the loop does not regulate, so half the nominal current is a
+       state of the start-up, which the 30-sample start-up runs at ss, fs and sf cover (R1).
+
+Crossings
+---------
+
+``make crossings`` ran the dc, loop, buffer, port and startup benches once, outside CI, at ss with
+the passives low (1.62 V, -40 C) and at ff with the passives high (1.62 V, 125 C). Every row those
+benches carry was met at both: phase margin 53.1 and 63.1 degrees (54.4 at the trim ends), buffer
+phase margin 80.8 and 85.0 degrees, start-up in 36.3 and 59.3 us, port shift 0.7 to 125 uV,
+tracking within 0.72 mV, and the untrimmed spread 2.6% at 3 sigma. The supply current at ss with
+the passives low is 29.5 uA, which the specification does not bound away from the typical corner.

@@ -79,10 +79,11 @@ XRS6_3 s6_2 s6 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XM6 sense vg s6 vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 * NMOS bias diode and sinks
-* gm/ID 11, 1 uA/um at L=4, tt
-XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 vt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN3 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.25 uA/um at L=4 puts them in weak inversion, so MN3 stays saturated with vc near 0.2 V
+* at ss, 1.62 V, -40 C
+XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 vt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail-unit diode for the amplifier and buffer tails
 * gm/ID 14, 0.2 uA/um at L=1, tt

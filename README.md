@@ -3,21 +3,23 @@
 sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. It gives the ADC a
 0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
 a test port through which the production tester reads the diode, amplifier and output nodes one at
-a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 26 uA with the
-port off.
+a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 25 uA with the
+port off. The core (diodes, resistors, mirror and amplifier) is drawn, and every row below runs on
+its extracted netlist.
 
 ## Block diagram
 
 ```
- vdd ──┬────────────┬────────────┬────────────┬───────────── bias: vt (tails), vc (cascodes)
-       M1/MC1       M2/MC2       M3/MC3       M4/MC4         start-up sense ──► sibvref_startup ──► vg
-       │ va         │ vb         │ vref       │ vtemp
-  R2A ─┤      R2B ──┤           Rref ║ Cout   Q3 (1)
-       Q1 (1)       R_up ─┬─ 16 taps ──► sibvref_trim ──► vs
-       │            R_low ┘
-       │            │ ve2
-       │            Q2 (8)
- vss ──┴────────────┴──────────────────────────────────────────
+ vdd ──┬─────────────┬─────────────┬─────────────┬──────────── bias: vt (tails), vc (cascodes)
+       Rs (100k)     Rs (100k)     Rs (100k)     Rs (100k)     start-up sense ──► sibvref_startup ──► vg
+       M1/MC1        M2/MC2        M3/MC3        M4/MC4
+       │ va          │ vb          │ vref        │ vtemp
+  R2A ─┤       R2B ──┤            Rref ║ Cout    Q3 (1)
+       Q1 (1)        R_up ─┬─ 16 taps ──► sibvref_trim ──► vs
+       │             R_low ┘
+       │             │ ve2
+       │             Q2 (8)
+ vss ──┴─────────────┴────────────────────────────────────────
  sibvref_ea: va, vs ──► vg (mirror gate)
  test port: va, vs, ve2, vref, vtemp ──► sibvref_tpmux ──► sibvref_tpbuf ──► tp_out
 ```
@@ -25,42 +27,57 @@ port off.
 The amplifier forces the sensed tap vs to va. M1 and M2 carry equal currents, so the current in the
 part of R below the tap is VT ln 8 / R_low, and R2A and R2B each carry VBE1 / R2. M3 copies the
 branch current into Rref, which gives Vref = Rref (VBE1 / R2 + VT ln 8 / R_low). Every resistor is
-made of one res_high_po unit (W = 0.69 um, L = 20 um, about 10 kOhm), with Rref of 20 units and R2 of
-41, so k = 20/41. The trim tap is sensed, never switched in the branch: the selected tap drives only
-the amplifier's gate, and moving it changes R_low, the PTAT term, alone.
+made of one res_high_po unit (W = 0.69 um, L = 20 um, about 10 kOhm). Rref has 21 units and R2 43,
+so k = 21/43. R_low is four units in series with the lower part of a 24-unit string that two units
+shunt, and the 16 taps sit on the string's upper 16 nodes. The selected tap drives only the
+amplifier's gate, so moving it changes R_low, the PTAT term, alone.
+
+Each mirror unit has ten resistor units (0.3 V) of source degeneration. It cuts the units' current
+mismatch by about 3.4 without more gate area on vg, which is what keeps the untrimmed spread near 3%
+at 3 sigma.
 
 ## Results
 
-Figures from `signoff run signoff/sibvref.toml` on the schematic (no block is drawn yet), at the
-three sign-off corners: tt/1.8 V/27 C, ss/1.62 V/-40 C with resistors and capacitors high, and
-ff/1.98 V/125 C with resistors and capacitors low. A row with a temperature in its name is run at
-each corner's process and supply at that temperature.
+Figures from `signoff run signoff/sibvref.toml` at the five sign-off corners. In every row the core
+is the netlist extracted from its layout (capacitance only), and the start-up, tap selector and test
+port are schematic. signoff labels such rows "on the schematic", because not every block has a
+layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high), ff (1.98 V, 125 C,
+passives low), fs (1.62 V, 125 C, passives high) and sf (1.62 V, -40 C, passives low). A row with a
+temperature in its name is run at each corner's process and supply at that temperature.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Vref after trim at 27 C | 598.5 to 601.5 mV (599 to 601 at tt) | 599.51 | 600.19 | 600.46 | trim |
-| Box TC, -40 to 125 C, after trim | at most 60 ppm/C | 21.2 | 19.6 | 28.6 | trim |
-| Temperature error after a two-point fit | at most 3 C | 2.00 | 2.06 | 1.68 | trim |
-| Largest trim step | at most 1.8 mV | 1.67 | 1.67 | 1.67 | trim |
-| Noise, 10 Hz to 100 kHz | at most 150 uV | 115 | 107 | 129 | noise |
-| PSRR at 1 kHz | at least 45 dB | 49.8 | 48.3 | 50.4 | psrr |
-| Vref shift with the port on, at 125 C | at most 500 uV | 99 | 109 | 82 | port |
-| Test-port tracking, six readings, -40 and 125 C | at most 3 mV | 0.32 | 0.38 | 0.28 | port |
-| Test-port output with the port off | at most 1 mV | 0.035 | 0.034 | 0.034 | port |
-| Supply current, port off | at most 30 uA | 25.6 | | | startup |
-| Reference loop phase margin | at least 45 deg | 63.6 | 64.6 | 63.1 | loop |
-| Loop phase margin at trim codes 0 and 15 | at least 45 deg | | 70.4 | | loop |
-| Test-buffer phase margin, 100 kOhm and 10 pF | at least 45 deg | 86.8 | 87.4 | 82.6 | buffer |
-| Start-up from a 10 us ramp, within 1% | at most 200 us | 42.7 | 51.7 | 34.3 | startup |
-| Untrimmed spread, 3 sigma of 30 samples (stretch) | at most 5% | 8.5 (missed) | | | dc |
+| Row | Limit | tt | ss | ff | fs | sf | Bench |
+|---|---|---|---|---|---|---|---|
+| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 599.91 | 600.52 | 599.35 | 600.45 | 600.14 | trim |
+| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.1 | 16.9 | 19.6 | 24.4 | 22.9 | trim |
+| Temperature error after a two-point fit (C) | at most 3 | 2.21 | 2.23 | 2.17 | 2.09 | 2.06 | trim |
+| Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | trim |
+| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 108 | 96 | 125 | 107 | 131 | noise |
+| PSRR at 1 kHz (dB) | at least 45 | 50.4 | 49.1 | 51.5 | 47.2 | 49.3 | psrr |
+| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 91 | 114 | 97 | port |
+| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.82 | 0.24 | port |
+| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.034 | 0.031 | 0.042 | port |
+| Supply current, port off (uA) | at most 30 | 24.9 | | | | | startup |
+| Reference loop phase margin (deg) | at least 45 | 58.4 | 61.9 | 54.3 | 61.9 | 55.9 | loop |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 63.0 | | | | loop |
+| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 84.9 | 81.5 | 86.9 | 80.0 | buffer |
+| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 45.5 | 55.3 | 36.5 | 58.1 | 37.0 | startup |
+| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.8 | | | | | dc |
 
-The rows not built yet (the model, the test-access controller and its flow, the drawn and
-extracted core) and every miss are listed, with their reasons, in `signoff/pending`.
+`signoff run signoff/core.toml` checks the drawn core on its own: zero DRC errors in the kit's
+KLayout deck and in Magic, an LVS match of 259 devices and 27 ports, and Vref of the core alone at
+code 7 within 594 to 606 mV at the five corners (596.4 mV at worst). Its layout is pictured in
+`doc/layout.png`. Each run also plants two faults in a copy of the project and sees them caught: the
+start-up detector's pull-up on the wrong net fails the startup row at ff and fs, and the amplifier's
+inputs swapped in the layout script fail LVS.
+
+The model, the test-access controller and its flow, the production screen and the datasheet are
+not built yet. They, and every miss, are listed with their reasons in `signoff/pending`.
 
 ## Getting started
 
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45, GNU
-make, Python 3 and the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`). Only a run whose last
+make, Python 3 and the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`). signoff runs KLayout,
+Magic and netgen for the drawn core. The layout is drawn with gdstk, which `make` installs from PyPI. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
@@ -68,7 +85,7 @@ On a fresh machine, two commands do all the set-up that they need:
 
 ```
 make test       # installs the Python packages and runs the unit tests
-make signoff    # installs the same and runs signoff run on every configuration in signoff/
+make signoff    # installs the same, draws the core and runs signoff run on every configuration
 ```
 
 `.ci/run` runs both and prints `signoff/pending`. While you work on one bench, run it at one corner:
@@ -77,9 +94,17 @@ make signoff    # installs the same and runs signoff run on every configuration 
 signoff sim signoff/sibvref.toml noise --corner tt
 ```
 
-Other targets: `make gmid` writes the gm/ID tables of the four MOSFET types at the three corners
-into `build/gmid/` (look a point up with `tools/gmid_point.py`), `make netlists` writes the regular
-netlists again from their scripts, and `make sweeps` makes the design-review runs that stay outside CI (their results are in `doc/design_review.rst`).
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core and its four leaves into `build/layout/` (GDS is never committed) |
+| `make gmid` | writes the gm/ID tables of the four MOSFET types into `build/gmid/` (look a point up with `tools/gmid_point.py`) |
+| `make netlists` | writes the regular netlists again from their scripts |
+| `make sweeps` | the design-review runs that stay outside CI, results in `doc/design_review.rst` |
+| `make crossings` | each block's shortest bench at ss with the passives low and at ff with the passives high, from `benches/review/crossings.toml` |
+
+`python3 layout/sibvref_core.py --picture` also writes `doc/layout.png`.
 
 ## Ports
 
@@ -89,7 +114,7 @@ tp_sel2 tp_out`.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, the same domain as the logic |
-| vref | output | 0.600 V after trim, source impedance Rref (200 kOhm) with 40 pF |
+| vref | output | 0.600 V after trim, source impedance Rref (210 kOhm) with 40 pF |
 | vtemp | output | VBE of Q3 at the branch current, for the ADC against 2 Vref |
 | trim0 to trim3 | input | static tap code, trim0 the LSB; a higher code gives a higher Vref |
 | tp_en | input | test port on |
@@ -109,10 +134,14 @@ tp_sel2 tp_out`.
 ## Trim
 
 Trim is set once at 27 C to bring Vref to 0.600 V, and each step moves only the PTAT term, so the
-trim also cancels the first-order slope. A step is about 1.67 mV at every corner and the 16 codes
-span about 25 mV. The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
+trim also cancels the first-order slope. A step is about 1.6 mV at every corner and the 16 codes
+span about 24 mV. The nominal part picks code 7 (code 8 at sf), so code 7 is the default before
+trim, and the reach about it is -11.3 and +12.9 mV. Before trim, Vref at code 7 spreads by 4.8 mV
+(1 sigma, 30 samples at tt). The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 `sibvref.measure.pick_code` (the same function that the production screen will use), and sweeps
--40 to 125 C in 5 C steps at that code.
+-40 to 125 C in 5 C steps at that code. Every operating point is checked: the loop regulates when
+vs - va is within 5 mV and va (a conducting Q1) is above 0.3 V. The trim bench redoes a point that
+fails from a 10 us supply ramp, and the plain decks stop with an error.
 
 The buffer has an input offset of about 2 mV sigma. To read Vref through the port without it, read
 codes 3 and 5 and take the mean: code 5 swaps the buffer's input pair and load, so the offset
@@ -123,9 +152,10 @@ changes sign.
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the two levels above (sibvref_core, sibvref); `make_resistors.py` and `make_switches.py` write the regular netlists |
+| `layout/` | the gdstk device library, one script a leaf, `sibvref_core.py` that places them, and each leaf's own DRC and LVS configuration |
 | `benches/` | the sign-off testbenches (plain ngspice decks, and the trim command), their scripts, and `review/` for the design-review runs |
 | `sibvref/` | measurement code used by the benches (box TC, two-point fit, phase margin, settling, tap pick, noise shares) |
-| `tests/` | pytest tests of that code and of the kit's resistor noise |
+| `tests/` | pytest tests of that code and of the kit's resistor noise; `cases/` holds recorded operating points, `faults/` the planted faults |
 | `tools/` | gm/ID tables and their lookup |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the sign-off configurations (the macro, and the drawn core), the copy of the locked limits, and the pending list |
+| `doc/` | the design review table, the design notes and the layout picture |

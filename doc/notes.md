@@ -69,10 +69,12 @@ Three attempts were made, each judged by the dc bench with 30 mismatch samples a
 3. An amplifier pair of W = 90, L = 3 (270 um2 a device) is kept. With the 40 um2 mirror units the
    spread is 8.5 %.
 
-The row stays missed at 8.5 %. The spread (about 50 mV at 3 sigma) is also wider than the trim
-reach (about 25 mV in all), so some parts cannot be trimmed to 600 mV. Both stay open in
-signoff/pending. Reaching 5 % with the 40 um2 units needs a lower mirror gm/ID, or a loop that
-keeps its large-signal margin with a larger gate load.
+4. Each 40 um2 mirror unit got ten resistor units (0.3 V) of source degeneration, which cuts its
+   current mismatch by about 3.4 with no more gate load on vg, and the pair grew to W = 160, L = 7
+   (1120 um2 a device). The spread is 2.8 % at 3 sigma on the extracted core, and the row is met.
+
+About 1.4 % of parts (normal estimate from 4.8 mV at 1 sigma) still lie outside the trim reach,
+which stays open in signoff/pending until the screen counts them.
 
 ## Start-up against the loop (startup row, design review R1)
 
@@ -153,6 +155,6 @@ regulates from about 0.85 to 2.1 times the nominal current. Below that the start
 
 ## Runs not made yet
 
-The crossing of the passives against the transistors (resistors and capacitors high with ff
-transistors, and low with ss) has not been run, because the sign-off corners tie the resistor and
-capacitor corner to the process corner. Mismatch has been run only at tt (dc) and ss (start-up).
+Mismatch has been run at tt (dc, trim and the review_mismatch bench), and for the start-up at ss,
+fs and sf. It has not been run on the trim bench at the other corners. The crossings of the
+passives against the transistors were run once by ``make crossings`` (doc/design_review.rst).
