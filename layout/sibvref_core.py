@@ -9,6 +9,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
+from devices import snap  # noqa: E402
 import netlist  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,9 +28,6 @@ TRACK_WIDTH = 0.5
 STUB_WIDTH = 0.5
 PORT_MARGIN = 4.0
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def leaf(cell):

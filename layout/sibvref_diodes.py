@@ -8,6 +8,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
+from devices import snap  # noqa: E402
 import netlist  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,9 +28,6 @@ WIDE = 0.5
 CENTRE = (2, 2)
 SENSOR = (4, 2)
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def assign(circuit):
@@ -121,13 +119,7 @@ def build():
 
 def main():
     cell, pins = build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    library = gdstk.Library("sibvref_diodes", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print("pins: " + ", ".join(f"{port} x = {x:.3f}" for port, (x, _) in pins.items()))
-    print(f"wrote {OUTPUT} ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    devices.write_leaf(cell, pins, OUTPUT, "layout/sibvref_diodes.py")
 
 
 if __name__ == "__main__":

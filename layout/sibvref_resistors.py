@@ -10,6 +10,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
+from devices import snap  # noqa: E402
 import netlist  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,9 +35,6 @@ RAIL_DROP = 0.8
 
 TOP, BOTTOM = "top", "bottom"
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def walk(circuit, prefix, start):
@@ -327,14 +325,7 @@ def build():
 
 def main():
     cell, pins = build()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    library = gdstk.Library(NAME, unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    for net, (x, _) in sorted(pins.items(), key=lambda item: item[1][0]):
-        print(f"pin {net:6s} x = {x:8.3f}")
-    print(f"wrote {OUTPUT} ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    devices.write_leaf(cell, pins, OUTPUT, "layout/sibvref_resistors.py")
 
 
 if __name__ == "__main__":

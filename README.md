@@ -45,23 +45,23 @@ layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high), ff 
 passives low), fs (1.62 V, 125 C, passives high) and sf (1.62 V, -40 C, passives low). A row with a
 temperature in its name is run at each corner's process and supply at that temperature.
 
-| Row | Limit | tt | ss | ff | fs | sf | Bench |
-|---|---|---|---|---|---|---|---|
-| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 599.91 | 600.52 | 599.35 | 600.45 | 600.14 | trim |
-| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.1 | 16.9 | 19.6 | 24.4 | 22.9 | trim |
-| Temperature error after a two-point fit (C) | at most 3 | 2.21 | 2.23 | 2.17 | 2.09 | 2.06 | trim |
-| Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | trim |
-| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 108 | 96 | 125 | 107 | 131 | noise |
-| PSRR at 1 kHz (dB) | at least 45 | 50.4 | 49.1 | 51.5 | 47.2 | 49.3 | psrr |
-| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 91 | 114 | 97 | port |
-| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.82 | 0.24 | port |
-| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.034 | 0.031 | 0.042 | port |
-| Supply current, port off (uA) | at most 30 | 24.9 | | | | | startup |
-| Reference loop phase margin (deg) | at least 45 | 58.4 | 61.9 | 54.3 | 61.9 | 55.9 | loop |
-| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 63.0 | | | | loop |
-| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 84.9 | 81.5 | 86.9 | 80.0 | buffer |
-| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 45.5 | 55.3 | 36.5 | 58.1 | 37.0 | startup |
-| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.8 | | | | | dc |
+| Row | Limit | tt | ss | ff | fs | sf | Bench | Core |
+|---|---|---|---|---|---|---|---|---|
+| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 599.91 | 600.52 | 599.35 | 600.45 | 600.14 | trim | extracted |
+| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.1 | 16.9 | 19.6 | 24.4 | 22.9 | trim | extracted |
+| Temperature error after a two-point fit (C) | at most 3 | 2.21 | 2.23 | 2.17 | 2.09 | 2.06 | trim | extracted |
+| Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | trim | extracted |
+| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 108 | 96 | 125 | 107 | 131 | noise | extracted |
+| PSRR at 1 kHz (dB) | at least 45 | 50.4 | 49.1 | 51.5 | 47.2 | 49.3 | psrr | extracted |
+| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 91 | 114 | 97 | port | extracted |
+| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.82 | 0.24 | port | extracted |
+| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.034 | 0.031 | 0.042 | port | extracted |
+| Supply current, port off (uA) | at most 30 | 24.9 | | | | | startup | extracted |
+| Reference loop phase margin (deg) | at least 45 | 58.4 | 61.9 | 54.3 | 61.9 | 55.9 | loop | extracted |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 63.0 | | | | loop | extracted |
+| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 84.9 | 81.5 | 86.9 | 80.0 | buffer | extracted |
+| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 45.5 | 55.3 | 36.5 | 58.1 | 37.0 | startup | extracted |
+| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.8 | | | | | dc | extracted |
 
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC errors in the kit's
 KLayout deck and in Magic, an LVS match of 259 devices and 27 ports, and Vref of the core alone at
