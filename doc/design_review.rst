@@ -222,3 +222,199 @@ benches carry was met at both: phase margin 53.1 and 63.1 degrees (54.4 at the t
 phase margin 80.8 and 85.0 degrees, start-up in 36.3 and 59.3 us, port shift 0.7 to 125 uV,
 tracking within 0.72 mV, and the untrimmed spread 2.6% at 3 sigma. The supply current at ss with
 the passives low is 29.5 uA, which the specification does not bound away from the typical corner.
+
+Trim under mismatch
+-------------------
+
+``signoff sim signoff/sibvref.toml trim --corner tt --schematic --samples 30`` (``make sweeps``,
+outside CI) gave these samples. Vref at code 7 is the reading before trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Vref at code 7 (mV)
+     - Code
+     - Trimmed Vref (mV)
+     - Box TC (ppm/C)
+     - Temperature error (C)
+   * - 1
+     - 606.64
+     - 3
+     - 600.62
+     - 35.1
+     - 2.42
+   * - 2
+     - 603.10
+     - 5
+     - 600.11
+     - 39.6
+     - 2.37
+   * - 3
+     - 596.79
+     - 9
+     - 599.88
+     - 24.1
+     - 2.08
+   * - 4
+     - 592.86
+     - 12
+     - 600.43
+     - 29.5
+     - 2.00
+   * - 5
+     - 609.33
+     - 1
+     - 600.38
+     - 47.6
+     - 2.48
+   * - 6
+     - 599.87
+     - 7
+     - 599.87
+     - 19.5
+     - 2.15
+   * - 7
+     - 603.56
+     - 5
+     - 600.62
+     - 24.3
+     - 2.35
+   * - 8
+     - 600.06
+     - 7
+     - 600.06
+     - 19.8
+     - 2.15
+   * - 9
+     - 593.85
+     - 11
+     - 599.96
+     - 31.7
+     - 1.96
+   * - 10
+     - 600.33
+     - 7
+     - 600.33
+     - 21.0
+     - 2.15
+   * - 11
+     - 605.05
+     - 4
+     - 600.60
+     - 26.4
+     - 2.37
+   * - 12
+     - 601.15
+     - 6
+     - 599.64
+     - 16.2
+     - 2.25
+   * - 13
+     - 599.67
+     - 7
+     - 599.67
+     - 23.1
+     - 2.17
+   * - 14
+     - 594.48
+     - 11
+     - 600.60
+     - 39.2
+     - 1.88
+   * - 15
+     - 606.29
+     - 3
+     - 600.25
+     - 32.7
+     - 2.31
+   * - 16
+     - 605.17
+     - 4
+     - 600.66
+     - 48.1
+     - 2.44
+   * - 17
+     - 595.91
+     - 10
+     - 600.42
+     - 31.4
+     - 2.01
+   * - 18
+     - 601.63
+     - 6
+     - 600.14
+     - 21.7
+     - 2.26
+   * - 19
+     - 599.44
+     - 7
+     - 599.44
+     - 23.4
+     - 2.30
+   * - 20
+     - 606.40
+     - 3
+     - 600.36
+     - 56.5
+     - 2.54
+   * - 21
+     - 595.44
+     - 10
+     - 599.97
+     - 27.6
+     - 2.09
+   * - 22
+     - 597.55
+     - 9
+     - 600.58
+     - 28.3
+     - 2.05
+   * - 23
+     - 596.21
+     - 10
+     - 600.73
+     - 29.0
+     - 2.01
+   * - 24
+     - 608.08
+     - 1
+     - 599.32
+     - 52.7
+     - 2.56
+   * - 25
+     - 598.20
+     - 8
+     - 599.71
+     - 21.6
+     - 2.24
+   * - 26
+     - 596.65
+     - 9
+     - 599.67
+     - 41.5
+     - 1.89
+   * - 27
+     - 593.14
+     - 11
+     - 599.34
+     - 50.7
+     - 1.86
+   * - 28
+     - 600.82
+     - 6
+     - 599.32
+     - 36.2
+     - 2.35
+   * - 29
+     - 592.58
+     - 12
+     - 600.15
+     - 39.9
+     - 1.85
+   * - 30
+     - 595.75
+     - 10
+     - 600.34
+     - 34.9
+     - 1.95

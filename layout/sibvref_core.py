@@ -29,7 +29,6 @@ STUB_WIDTH = 0.5
 PORT_MARGIN = 4.0
 
 
-
 def leaf(cell):
     """Imports layout/CELL.py and returns the cell and its pins from build()."""
     module = importlib.import_module(cell)

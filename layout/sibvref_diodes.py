@@ -29,7 +29,6 @@ CENTRE = (2, 2)
 SENSOR = (4, 2)
 
 
-
 def assign(circuit):
     """Maps every array position to its instance and emitter net."""
     emitter = {name: instance.nodes[2] for name, instance in circuit.instances.items()}

@@ -29,7 +29,6 @@ TAP_SPLIT = 1.0
 TOP_CLEARANCE = 3.0
 
 
-
 class Sheet:
     """A cell with placement and two-layer routing helpers (met1 across, met2 up and down)."""
 

@@ -34,7 +34,6 @@ STUB = 1.2
 VIA_DROP = 0.85
 
 
-
 def via(cell, x, y):
     devices.via_stack(cell, snap(x), snap(y), "met1", "met2")
 

@@ -36,7 +36,6 @@ RAIL_DROP = 0.8
 TOP, BOTTOM = "top", "bottom"
 
 
-
 def walk(circuit, prefix, start):
     """Orders the units of one series string from its start net and returns (name, near, far) triples."""
     units = {name: inst for name, inst in circuit.instances.items() if re.fullmatch(prefix + r"\d+", name)}
