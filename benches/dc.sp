@@ -18,6 +18,7 @@ if abs(loop_error_mv) > 5 | diode_v < 0.3
   echo "loop_check: vs - va is $&loop_error_mv mV and va $&diode_v V, so the loop does not regulate"
   quit 3
 end
+
 let error_pct = (v(vref) - 0.6) / 0.6 * 100
 let vref_mv = v(vref) * 1000
 let vtemp_mv = v(vtemp) * 1000

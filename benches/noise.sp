@@ -18,6 +18,7 @@ if abs(loop_error_mv) > 5 | diode_v < 0.3
   echo "loop_check: vs - va is $&loop_error_mv mV and va $&diode_v V, so the loop does not regulate"
   quit 3
 end
+
 alter Vdd acmag=1
 noise v(vref) Vdd dec 20 10 100k 1
 setplot noise2

@@ -18,6 +18,7 @@ if abs(loop_error_mv) > 5 | diode_v < 0.3
   echo "loop_check: vs - va is $&loop_error_mv mV and va $&diode_v V, so the loop does not regulate"
   quit 3
 end
+
 alter Vdd acmag=1
 ac dec 20 10 10meg
 let rejection = -db(v(vref))

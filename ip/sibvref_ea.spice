@@ -19,7 +19,7 @@ XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=7 ad=46.4 as=46.4 pd=320
 * first-stage load
 * Deep weak inversion keeps its gate, and so the pair's drains, low at 125 C. A larger load
 * (W=48, L=20) cut the offset to 0.52 mV but put the mirror pole near 300 kHz and the loop's
-* phase margin at 47 degrees, so 512 um2 is kept (0.58 mV, 61 degrees at tt)
+* phase margin at 47 degrees, so W=32, L=16 is kept (0.49 mV sigma over 30 samples at tt)
 XML1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XML2 o1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
@@ -36,10 +36,10 @@ XMP2F vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58
 
 * Miller capacitor and zero resistor
 * 1.06 pF puts the loop's unity gain near 0.3 MHz. The mirror's degeneration lowers the loop gain
-* and the supply's path into the mirror by the same factor, so PSRR holds at 47.5 dB or more.
+* and the supply's path into the mirror by the same factor, so PSRR stays above 47 dB.
 XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * Twelve units (120 kOhm) put the zero near 1.3 MHz, where it recovers the phase lost to the
-* pole of the large load mirror (phase margin 57 to 65 degrees over the corners)
+* pole of the large load mirror (phase margin 54 to 62 degrees on the extracted core)
 XRZ1 cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.69 l=20

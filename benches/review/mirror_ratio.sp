@@ -18,6 +18,7 @@ if abs(loop_error_mv) > 5 | diode_v < 0.3
   echo "loop_check: vs - va is $&loop_error_mv mV and va $&diode_v V, so the loop does not regulate"
   quit 3
 end
+
 let m1 = @m.xdut.xopen.xcore.xmirror.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 let m2 = @m.xdut.xopen.xcore.xmirror.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 let m3 = @m.xdut.xopen.xcore.xmirror.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
