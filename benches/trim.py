@@ -61,10 +61,13 @@ def run(name, body, supply="{vdd}"):
     return found
 
 
+PROBES = (("vref", "vref"), ("vtemp", "vtemp"), ("va", "xdut.xopen.va"), ("vs", "xdut.xopen.vs"))
+
+
 def probe(tag):
     """Control lines that echo vref, vtemp, va and vs under a tag."""
     lines = []
-    for name, node in (("vref", "vref"), ("vtemp", "vtemp"), ("va", "xdut.xopen.va"), ("vs", "xdut.xopen.vs")):
+    for name, node in PROBES:
         lines += [f"let {name}_{tag} = v({node})", f'echo "{name}_{tag} = $&{name}_{tag}"']
     return lines
 
@@ -72,7 +75,7 @@ def probe(tag):
 def restart(tag, code, temp):
     """Redo one point from power-up: a transient from a 10 us supply ramp, read at its end."""
     body = [f"alterparam trim_code={code}", "reset", f"set temp={temp}", "tran 0.2u 300u"]
-    for name, node in (("vref", "vref"), ("vtemp", "vtemp"), ("va", "xdut.xopen.va"), ("vs", "xdut.xopen.vs")):
+    for name, node in PROBES:
         body += [f"meas tran {name}_{tag} find v({node}) at=299u", f'echo "{name}_{tag} = $&{name}_{tag}"']
     print(f"trim: point {tag} did not regulate; redoing it from power-up", flush=True)
     found = run(f"restart_{tag}", "\n".join(body), "pwl(0 0 10u {vdd})")

@@ -153,7 +153,10 @@ results are recorded in the last column.
        (``tests/cases/operating_points_sf_0c.txt``): the regulating point passes and the
        zero-current point, reached with the start-up left out, fails. The check runs in every
        ``trim``, ``dc``, ``noise``, ``psrr``, ``loop``, ``buffer`` and ``port`` run in CI. The
-       false point of the first cut did not recur at sf in this design.
+       false point of the first cut did not recur at sf in this design, so the trim bench's
+       restart path has not fired in CI. It was run once at tt in a scratch copy that sent code 7
+       and the -40 and 125 C points through it: the restarted points equal the operating points
+       to six digits.
    * - R13
      - high
      - Trim moves only the PTAT term, so a constant or gain error before trim is trimmed out by a

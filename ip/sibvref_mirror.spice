@@ -4,7 +4,7 @@
 
 * source degeneration, ten res_high_po units (about 100 kOhm) a branch
 * The 0.3 V drop cuts the current mismatch of the 40 um2 units by about 3.4 (gm Rs near 2.4)
-* while the gate load on vg stays that of the first cut. I Rs is Vref times 10/20 at every
+* while the gate load on vg stays that of the first cut. I Rs is Vref times 10/21 at every
 * corner, because the branch current is Vref over Rref.
 XRS1_1 vdd s1_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po w=0.69 l=20

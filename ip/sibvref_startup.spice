@@ -4,7 +4,7 @@
 
 * sense resistor, eight 100 kOhm segments
 * The sense copy of the branch current (about 1 uA) gives 0.8 V here at nominal, so the detector
-* releases vg at about 79% of nominal at -40 C and 66% at 125 C, with the resistor corner tracked.
+* releases vg at 73% to 89% of nominal over the corners, with the resistor corner tracked.
 XRS1 sense rs1 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=200

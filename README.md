@@ -137,7 +137,9 @@ Trim is set once at 27 C to bring Vref to 0.600 V, and each step moves only the 
 trim also cancels the first-order slope. A step is about 1.6 mV at every corner and the 16 codes
 span about 24 mV. The nominal part picks code 7 (code 8 at sf), so code 7 is the default before
 trim, and the reach about it is -11.3 and +12.9 mV. Before trim, Vref at code 7 spreads by 4.8 mV
-(1 sigma, 30 samples at tt). The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
+(1 sigma, the trim bench with 30 samples at tt on the schematic, from `make sweeps`).
+
+The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 `sibvref.measure.pick_code` (the same function that the production screen will use), and sweeps
 -40 to 125 C in 5 C steps at that code. Every operating point is checked: the loop regulates when
 vs - va is within 5 mV and va (a conducting Q1) is above 0.3 V. The trim bench redoes a point that
