@@ -6,14 +6,14 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff layout netlists check-netlists gmid sweeps crossings clean
+.PHONY: all setup test signoff layout netlists check-netlists gmid sweeps crossings screen plots clean
 
 all: test
 
 # Install what the tests and the sign-off need
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff iverilog vvp openroad yosys; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
 	done
 	@test -f "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" || \
@@ -88,6 +88,15 @@ crossings: setup layout
 	@mkdir -p build/sweeps
 	signoff sim benches/review/crossings.toml dc loop buffer port startup --corner ss_low,ff_high \
 	  --out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
+
+# Runs outside CI: the production trim-and-screen through the model, 2000 parts at tt
+screen: setup layout
+	@mkdir -p build
+	signoff sim signoff/sibvref.toml screen --corner tt --out build/screen 2>&1 | tee build/screen.log
+
+# Datasheet plots from the last sign-off run and screen (doc/plots, committed)
+plots:
+	$(PYTHON) doc/make_plots.py
 
 clean:
 	rm -rf build

@@ -21,6 +21,8 @@ end
 
 alter Vdd acmag=1
 noise v(vref) Vdd dec 20 10 100k 1
+setplot noise1
+wrdata density.txt onoise_spectrum
 setplot noise2
 let vref_uv = onoise_total * 1e6
 echo "vref_uv = $&vref_uv"

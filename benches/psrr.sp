@@ -22,6 +22,7 @@ end
 alter Vdd acmag=1
 ac dec 20 10 10meg
 let rejection = -db(v(vref))
+wrdata psrr.txt rejection
 meas ac psrr_db find rejection at=1000
 meas ac psrr_10k_db find rejection at=10000
 meas ac psrr_100_db find rejection at=100

@@ -78,10 +78,10 @@ results are recorded in the last column.
      - With the loop's true gains the untrimmed 3-sigma spread is past the trim reach.
      - Mirror units with 0.3 V of source degeneration (ten resistor units each) and an amplifier
        pair of 1120 um2 a device. The spread is 2.8% at 3 sigma, within the 5% of the stretch row.
-       The reach about the nominal code is -11.3 and +12.9 mV against a 1-sigma spread of 4.8 mV,
-       so about 1.4% of parts (normal estimate) stay outside it.
-     - ``vref_spread`` stretch row with 30 samples in CI (met). The share outside the reach is
-       listed in signoff/pending (``trim_reach``) until the model's screen counts it.
+       The reach about the mean is -10.2 and +12.5 mV against a 1-sigma spread of 4.75 mV (the
+       model's population), short of the plan's 3 sigma on each side.
+     - ``vref_spread`` stretch row with 30 samples in CI (met). Outside CI, ``make screen``: 2.4%
+       of 2000 parts lie outside the reach. This stays open in signoff/pending (``trim_reach``).
    * - R8
      - medium
      - An M3 longer than M1 and M2 breaks the cancellation of the mirror's output conductance and
@@ -106,8 +106,9 @@ results are recorded in the last column.
      - Production trim reads Vref through the test buffer, whose offset (about 2 mV sigma) can put
        a part outside ``vref_trimmed`` while the trim bench, reading vref directly, passes.
      - Code 5 selects vref with the buffer's input pair and load swapped, so that the mean of codes
-       3 and 5 cancels the offset. The screen that uses that reading is not built yet.
-     - ``port_tracking`` row reads code 5. The model's trim-and-screen is listed in signoff/pending.
+       3 and 5 cancels the offset. The production screen reads that mean.
+     - ``port_tracking`` row reads code 5, and ``port_mean_error`` (see R15) bounds the mean under
+       mismatch. Outside CI, ``make screen`` trims 2000 parts through the model from that mean.
    * - S2
      - high
      - Only leaf blocks are drawn and checked, so a swap of va and vs in the assembled core layout
@@ -128,9 +129,12 @@ results are recorded in the last column.
      - medium
      - The serial protocol leaves the frame end and the bit positions open, so a frame that ends
        with cs_n rising and no further clk edge never takes effect.
-     - Not built yet. The controller must fix the key, MSB-first order and the 8-bit field layout,
-       and take a frame at the first clk edge with cs_n high, which the master must supply.
-     - Listed in signoff/pending (``tac``).
+     - sibvref_tac takes the key 16'hA53C MSB first and the command {tp_en, tp_sel, 4'b0000}, and
+       a frame ends at the first rising clk edge with cs_n high. The datasheet tells the tester
+       to keep clk running while it talks to the port.
+     - ``logic_bench`` row: the Icarus testbench compares the controller with its own model of the
+       protocol over directed cases and 2000 random frames (0 failures), and ``logic_reset`` (0
+       unknown outputs). The planted fault ``tac_key_15_bits`` is caught by ``logic_bench``.
    * - R11
      - high
      - At fs, 1.62 V, 125 C the amplifier's input pair sat about 0.1 V from triode (va 0.50 V, the
@@ -176,32 +180,44 @@ results are recorded in the last column.
      - high
      - dVBE of one unit against eight exceeds VT ln 8 by 0.5 to 1 mV in the kit, which the model's
        m VT ln 8 would turn into 2.3 to 4.6 mV at vref.
-     - Not built yet. The model bench must measure dVBE(T) of Q1 against the eight Q2 units at
-       their operating currents and use the loop's offset gain.
-     - ``model_agreement`` row, listed in signoff/pending.
+     - The model bench measures VBE of Q1 and the eight Q2 units against current at each
+       temperature and solves the loop for the diode currents. The excess of dVBE over VT ln 8 at
+       the operating currents is 0.55, 0.73 and 1.15 mV at -40, 27 and 125 C. The offset enters
+       with k + m (5.36), and with the diode currents moving its whole gain is 5.87.
+     - ``model_agreement`` row at tt: 27 uV worst from -40 to 125 C against the extracted macro.
+       The first model left out the leakage that the tap selector draws from the taps at 125 C and
+       missed by 1.1 mV there (doc/notes.md); the leakage is now measured and modelled.
    * - R15
      - medium
      - The mean of channels 3 and 5 cancels the buffer's random offset but not its gain error or
        the systematic offset of its output stage, so a reading 0.85 mV high picks a code whose
        true Vref is 598.45 mV.
-     - Not built yet. A row must bound the error of the 3-and-5 mean to 0.3 mV at 27 C across
-       mismatch samples, and the screen must take the buffer's gain and systematic offset into
-       its reading.
-     - Listed in signoff/pending (``screen``).
+     - The row ``port_mean_error`` bounds the mean to 0.3 mV at 27 C over 20 mismatch samples at
+       tt. The screen measures the buffer's systematic offset (-69 uV), gain error (-0.15%) and the
+       spread of the mean (62 uV sigma) in a block testbench and adds them to every reading.
+     - ``port_mean_error`` row: -240 to +117 uV over 20 samples. Outside CI, ``make screen``: 5.6%
+       of 2000 parts pick another code than an exact reading would, and 98.8% land inside 598.5
+       to 601.5 mV.
    * - R16
      - medium
      - The sequence reset, key, 8'hB0, key, 8'hD0 locks the controller at the second key, and a
        tester that stops clk with cs_n high never ends a frame.
-     - Not built yet. A correct key while unlocked must change nothing, and clk runs freely while
-       the tester talks to the port.
-     - Listed in signoff/pending (``tac``, ``sibvref:spec:logic_bench``).
+     - A correct key while unlocked changes nothing, and clk runs freely while the tester talks to
+       the port.
+     - ``logic_bench`` row: the testbench runs both sequences, including clk stopped with cs_n high
+       right after the last bit. The screen also sends key, 8'hB0, key, 8'hD0 to its own model of
+       the protocol for every part. The mixed-signal rows ``controller_port`` and
+       ``controller_locked`` run the controller in Icarus through d_cosim on the transistor macro
+       at tt: a wrong key leaves tp_out at 1 uV, and after the key and 8'hB0 tp_out follows vref
+       within 0.06 mV.
    * - R17
      - medium
      - A planted fault inside the drawn core cannot move a figure of the model, since the model's
        block benches measure the faulty block too.
-     - Not built yet. The model's fault is to be an inverted trim3 in the tap decoder, which the
-       model takes from the design rather than measures.
-     - Listed in signoff/pending (``fault_circuit_model``).
+     - The model takes each code's tap from the resistor array's design, not from a measurement.
+       The planted fault ``trim3_inverted`` inverts trim3 in the decoder's script and netlist.
+     - ``trim3_inverted`` in CI: the model picks code 7, the macro senses tap 15 there and sits
+       16.6 mV away, so ``model_agreement`` fails.
    * - R18
      - medium
      - With 160 um2 mirror units the loop oscillated in a large-signal cycle at currents above
@@ -225,6 +241,42 @@ benches carry was met at both: phase margin 53.1 and 63.1 degrees (54.4 at the t
 phase margin 80.8 and 85.0 degrees, start-up in 36.3 and 59.3 us, port shift 0.7 to 125 uV,
 tracking within 0.72 mV, and the untrimmed spread 2.6% at 3 sigma. The supply current at ss with
 the passives low is 29.5 uA, which the specification does not bound away from the typical corner.
+
+Production screen
+-----------------
+
+``make screen`` (``signoff sim signoff/sibvref.toml screen --corner tt``, outside CI) builds the
+model from its block testbenches at tt, draws 2000 parts from the blocks' mismatch (block seeds 7
+and 11, population seed 5), and runs the tester's procedure on each: the key and 8'hB0, a reading
+of every code on channel 3, the key again and 8'hD0, a reading of every code on channel 5, and the
+tap pick on the mean. The readings carry the buffer's systematic offset (-69 uV), gain error
+(-0.15%) and mismatch (62 uV sigma on the mean, 2.5 mV on the half-difference, which cancels).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Parts of 2000
+   * - Trimmed Vref inside 598.5 to 601.5 mV
+     - 1976 (98.8%)
+   * - TC after trim at most 60 ppm/C (worst 76.6)
+     - 1926 (96.3%)
+   * - Temperature error at most 3 C (worst 2.59 C)
+     - 2000
+   * - All three
+     - 1924 (96.2%)
+   * - Outside the trim reach
+     - 48 (2.4%)
+   * - Another code than an exact reading would pick
+     - 112 (5.6%)
+
+Every part that misses the Vref window lies outside the trim reach, and 43 of the 74 that miss
+60 ppm/C do too, because an end code leaves part of the slope uncorrected. The other 31 carry a
+large non-PTAT error, which the trim turns into slope. The trim bench's 30 transistor samples
+(below) all pass. At the screen's yield of 96.2%, 30 passes in 30 has a chance of about 31%, so the
+two do not disagree. The reach cannot cover 3 sigma with 16
+codes: a step of at most 1.8 mV spans 27 mV, against 28.5 mV for 3 sigma of the 4.75 mV spread on
+each side, so the share outside it stays open in signoff/pending.
 
 Trim under mismatch
 -------------------

@@ -155,16 +155,27 @@ def loop_regulates(va, vs, limit=LOOP_ERROR_LIMIT, floor=DIODE_FLOOR):
     return abs(vs - va) <= limit and va >= floor
 
 
-def pick_code(vrefs, target):
-    """Trim code whose Vref is nearest the target; on a tie the lower code wins."""
+def pick_code(vrefs, target, codes=None):
+    """Trim code whose Vref reading is nearest the target; on a tie the lower code wins.
+
+    A target outside the codes' reach gets the end code nearest it. Where codes is given, the
+    readings must cover exactly those codes."""
     if not vrefs:
         raise MeasureError("no codes to pick from")
+    if codes is not None and set(vrefs) != set(codes):
+        missing = sorted(set(codes) - set(vrefs))
+        extra = sorted(set(vrefs) - set(codes), key=str)
+        raise MeasureError(f"readings do not match the codes: missing {missing}, extra {extra}")
+    readings = {}
+    for code, value in vrefs.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"code {code} has a garbled reading: {value!r}")
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"code {code} has no finite reading")
+        readings[code] = float(value)
     best = None
-    for code, value in sorted(vrefs.items()):
-        value = float(value)
-        if math.isnan(value):
-            raise MeasureError(f"code {code} has no reading")
-        if best is None or abs(value - target) < abs(vrefs[best] - target):
+    for code in sorted(readings):
+        if best is None or abs(readings[code] - target) < abs(readings[best] - target):
             best = code
     return best
 

@@ -4,8 +4,9 @@ sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. 
 0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
 a test port through which the production tester reads the diode, amplifier and output nodes one at
 a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 25 uA with the
-port off. The core (diodes, resistors, mirror and amplifier) is drawn, and every row below runs on
-its extracted netlist.
+port off. A small synthesisable controller, sibvref_tac, opens the test port when the tester sends
+its key. The core (diodes, resistors, mirror and amplifier) is drawn, and every transistor row below
+runs on its extracted netlist. The user guide is the datasheet, `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -62,6 +63,14 @@ temperature in its name is run at each corner's process and supply at that tempe
 | Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 84.9 | 81.5 | 86.9 | 80.0 | buffer | extracted |
 | Start-up from a 10 us ramp, within 1% (us) | at most 200 | 45.5 | 55.3 | 36.5 | 58.1 | 37.0 | startup | extracted |
 | Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.8 | | | | | dc | extracted |
+| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -240 | | | | | port | extracted |
+| tp_out against Vref after unlock through sibvref_tac (mV) | at most 3 | 0.059 | | | | | system | extracted, RTL |
+| tp_out after a wrong key (mV) | at most 1 | 0.001 | | | | | system | extracted, RTL |
+| Model against the macro, -40 to 125 C (uV) | at most 1500 | 27 | | | | | model | model, extracted |
+| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 66 | | | | | model | model |
+| Controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | logic | RTL |
+| Controller setup and hold slack, 50 MHz, 5% derate (ns) | at least 0 | 13.0, 0.24 | | | | | flow | routed |
+| Controller routing, DRC and antenna violations | 0 | 0 | | | | | flow | routed |
 
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC errors in the kit's
 KLayout deck and in Magic, an LVS match of 259 devices and 27 ports, and Vref of the core alone at
@@ -70,14 +79,23 @@ code 7 within 594 to 606 mV at the five corners (596.4 mV at worst). Its layout 
 start-up detector's pull-up on the wrong net fails the startup row at ff and fs, and the amplifier's
 inputs swapped in the layout script fail LVS.
 
-The model, the test-access controller and its flow, the production screen and the datasheet are
-not built yet. They, and every miss, are listed with their reasons in `signoff/pending`.
+The model rows compare `sibvref/model.py`, built from block testbenches, with the whole macro. The
+controller rows come from Icarus (`rtl/sibvref_tac.sv` and its testbenches), from one run of the
+controller through ngspice's d_cosim on the transistor macro, and from the kit's OpenROAD flow
+(`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
+start-up pull-up on the wrong net, an inverted trim3 in the tap decoder (the macro then sits 16.6 mV
+from the model) and the controller's key compared on 15 bits. The one open item is listed in
+`signoff/pending`: 2.4% of parts lie outside the trim reach in the production screen.
+
+The datasheet, `doc/datasheet.md`, is the user guide: pins, characteristics with plots, the trim
+procedure, the test-port protocol, the model and the layout.
 
 ## Getting started
 
-The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45, GNU
-make, Python 3 and the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`). signoff runs KLayout,
-Magic and netgen for the drawn core. The layout is drawn with gdstk, which `make` installs from PyPI. Only a run whose last
+The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with
+its Icarus link for d_cosim, Icarus Verilog, GNU make, Python 3, OpenROAD with Yosys and
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130A kit under `$PDK_ROOT` (default
+`/opt/pdk`). signoff runs KLayout, Magic and netgen for the drawn core. The layout is drawn with gdstk, which `make` installs from PyPI. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
@@ -102,6 +120,8 @@ Other targets:
 | `make gmid` | writes the gm/ID tables of the four MOSFET types into `build/gmid/` (look a point up with `tools/gmid_point.py`) |
 | `make netlists` | writes the regular netlists again from their scripts |
 | `make sweeps` | the design-review runs that stay outside CI, results in `doc/design_review.rst` |
+| `make screen` | the production trim-and-screen through the model, 2000 parts at tt, into `build/screen/` |
+| `make plots` | the datasheet's plots from the last sign-off run and screen, into `doc/plots/` |
 | `make crossings` | each block's shortest bench at ss with the passives low and at ff with the passives high, from `benches/review/crossings.toml` |
 
 `python3 layout/sibvref_core.py --picture` also writes `doc/layout.png`.
@@ -140,14 +160,16 @@ trim, and the reach about it is -11.3 and +12.9 mV. Before trim, Vref at code 7 
 (1 sigma, the trim bench with 30 samples at tt on the schematic, from `make sweeps`).
 
 The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
-`sibvref.measure.pick_code` (the same function that the production screen will use), and sweeps
+`sibvref.measure.pick_code` (the same function that the production screen uses), and sweeps
 -40 to 125 C in 5 C steps at that code. Every operating point is checked: the loop regulates when
 vs - va is within 5 mV and va (a conducting Q1) is above 0.3 V. The trim bench redoes a point that
 fails from a 10 us supply ramp, and the plain decks stop with an error.
 
-The buffer has an input offset of about 2 mV sigma. To read Vref through the port without it, read
+The buffer has an input offset of about 3 mV sigma. To read Vref through the port without it, read
 codes 3 and 5 and take the mean: code 5 swaps the buffer's input pair and load, so the offset
-changes sign.
+changes sign. The mean keeps the buffer's systematic error, at most 240 uV in 20 mismatch samples
+at 27 C (row `port_mean_error`). The datasheet gives the whole production procedure and the
+screen's yields.
 
 ## Layout of the repository
 
@@ -155,9 +177,11 @@ changes sign.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the two levels above (sibvref_core, sibvref); `make_resistors.py` and `make_switches.py` write the regular netlists |
 | `layout/` | the gdstk device library, one script a leaf, `sibvref_core.py` that places them, and each leaf's own DRC and LVS configuration |
-| `benches/` | the sign-off testbenches (plain ngspice decks, and the trim command), their scripts, and `review/` for the design-review runs |
-| `sibvref/` | measurement code used by the benches (box TC, two-point fit, phase margin, settling, tap pick, noise shares) |
+| `benches/` | the sign-off testbenches (plain ngspice decks, and the trim, model, screen and system commands), their scripts, `logic/` for the controller's Icarus testbenches, `system/` for its d_cosim wrapper, and `review/` for the design-review runs |
+| `sibvref/` | measurement code used by the benches (box TC, two-point fit, phase margin, settling, tap pick, noise shares), the model and its block testbenches, and the port protocol |
+| `rtl/` | the test-access controller sibvref_tac |
+| `flow/` | the controller's OpenROAD flow settings, constraints and the script that runs and times it |
 | `tests/` | pytest tests of that code and of the kit's resistor noise; `cases/` holds recorded operating points, `faults/` the planted faults |
 | `tools/` | gm/ID tables and their lookup |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core), the copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `doc/` | the datasheet and its plots (`make_plots.py`), the design review table, the design notes and the layout picture |

@@ -153,8 +153,49 @@ The first version of the bench left the start-up out, and the operating points a
 were false (the zero-current point, or Vref at 0.26 V). With the start-up in place the loop
 regulates from about 0.85 to 2.1 times the nominal current. Below that the start-up pulls vg.
 
+## Model missed the macro by 1.1 mV at 125 C (model_agreement)
+
+The first model took the diodes, resistors, mirror and amplifier from their block testbenches and
+agreed with the macro within 40 uV up to 85 C, then drifted to 1.1 mV at 125 C. The macro's
+operating point at 125 C showed the cause: the voltage of the sensed tap above the string's foot
+was 5.39 mV where the design's tap position gives 5.47 mV. The string carries only 1/49 of Q2's
+current (33 nA), and the tap selector's switches draw about 0.1 nA from each tap at 125 C, which
+bends the string. The model now measures what the tap selector and the port multiplexer draw from
+every node over temperature and solves the section with those currents. It agrees within 27 uV
+from -40 to 125 C.
+
+## Characterisation point off the temperature grid
+
+The block testbenches first ran at 5 C steps from -40 C, which has no point at 27 C, and the
+model could not trim. The grid now adds 27 C.
+
+## Controller in ngspice (system bench)
+
+Two traps came up when the controller ran through d_cosim. With separate low and high input
+thresholds, the analog-to-digital bridge passed an unknown level on each edge, so Icarus saw two
+rising edges and shifted each bit twice. The bridges now use one threshold at half the supply.
+ngspice's Icarus link also maps a vector MSB first, so tp_sel reached the macro reversed (channel 3
+became 6). A small wrapper, benches/system/sibvref_tac_cosim.sv, gives the deck scalar ports in a
+fixed order.
+
+## Command with the port off
+
+The controller's first version kept tp_sel from a command with bit 7 low, so 8'h50 left tp_sel at
+5 with tp_en low. The port was off, but the outputs did not match the reset state that "port off"
+means everywhere else. Such a command now clears tp_sel too, and the testbench's model does the
+same.
+
+## Trim reach (screen)
+
+The screen finds 2.4% of parts outside the trim reach. The reach is lopsided about the mean
+(-10.2 and +12.5 mV), and 16 codes of at most 1.8 mV cannot span 3 sigma of the 4.75 mV spread on
+each side (28.5 mV) in any case. A balanced reach with the present step would leave about 1.1%
+outside, and a step of 1.76 mV (a 22-unit string) about 0.5%. Either needs a new resistor array.
+Fewer parts outside would need a smaller non-PTAT spread, that is, larger mirror units and
+amplifier pair. This is left open in signoff/pending.
+
 ## Runs not made yet
 
-Mismatch has been run at tt (dc, trim and the review_mismatch bench), and for the start-up at ss,
-fs and sf. It has not been run on the trim bench at the other corners. The crossings of the
+Mismatch has been run at tt (dc, trim, port and the review_mismatch bench), and for the start-up
+at ss, fs and sf. It has not been run on the trim bench at the other corners. The crossings of the
 passives against the transistors were run once by ``make crossings`` (doc/design_review.rst).
