@@ -73,8 +73,8 @@ Three attempts were made, each judged by the dc bench with 30 mismatch samples a
    current mismatch by about 3.4 with no more gate load on vg, and the pair grew to W = 160, L = 7
    (1120 um2 a device). The spread is 2.8 % at 3 sigma on the extracted core, and the row is met.
 
-About 1.4 % of parts (normal estimate from 4.8 mV at 1 sigma) still lie outside the trim reach,
-which stays open in signoff/pending until the screen counts them.
+About 1.4 % of parts (normal estimate from 4.8 mV at 1 sigma) were expected outside the trim
+reach. The screen counts 2.4 % (see "Trim reach (screen)" below).
 
 ## Start-up against the loop (startup row, design review R1)
 
@@ -187,7 +187,9 @@ same.
 
 ## Trim reach (screen)
 
-The screen finds 2.4% of parts outside the trim reach. The reach is lopsided about the mean
+Three attempts bear on the reach: the spread was cut from 8.8 to 2.8 % at 3 sigma (attempts 1 to
+4 under "Untrimmed spread"), and the pick was recentred twice ("Recentring the trim"). The screen
+still finds 2.4% of parts outside the trim reach. The reach is lopsided about the mean
 (-10.2 and +12.5 mV), and 16 codes of at most 1.8 mV cannot span 3 sigma of the 4.75 mV spread on
 each side (28.5 mV) in any case. A balanced reach with the present step would leave about 1.1%
 outside, and a step of 1.76 mV (a 22-unit string) about 0.5%. Either needs a new resistor array.
