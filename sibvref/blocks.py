@@ -405,9 +405,9 @@ def output_capacitance(load=2e-12, frequency=1e3):
         lines = [line.split() for line in handle if line.upper().startswith("XCOUT")]
     if not lines:
         raise MeasureError("no output capacitor in ip/sibvref.spice")
-    body = [f"Iac 0 vref dc 0 ac 1", "Rdc vref 0 1e12"]
+    body = ["Iac 0 vref dc 0 ac 1", "Rdc vref 0 1e12"]
     body += [" ".join([fields[0], "vref", "0"] + fields[3:]) for fields in lines]
-    control = [f"ac lin 1 {frequency} {frequency}", "let farad = 1 / (2 * pi * {0} * abs(v(vref)))".format(frequency),
+    control = [f"ac lin 1 {frequency} {frequency}", f"let farad = 1 / (2 * pi * {frequency} * abs(v(vref)))",
                'echo "farad = $&farad"']
     found = run_deck("output_capacitance", _deck("sibvref output capacitor", [], "\n".join(body), "\n".join(control)))
     return found["farad"] + load

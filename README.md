@@ -39,14 +39,14 @@ at 3 sigma.
 
 ## Results
 
-Figures from `signoff run signoff/sibvref.toml` at the five sign-off corners. In every row the core
-is the netlist extracted from its layout (capacitance only), and the start-up, tap selector and test
-port are schematic. signoff labels such rows "on the schematic", because not every block has a
+Figures from `signoff run signoff/sibvref.toml` at the five sign-off corners. In every transistor
+row the core is the netlist extracted from its layout (capacitance only), and the start-up, tap
+selector and test port are schematic. signoff labels such rows "on the schematic", because not every block has a
 layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high), ff (1.98 V, 125 C,
 passives low), fs (1.62 V, 125 C, passives high) and sf (1.62 V, -40 C, passives low). A row with a
 temperature in its name is run at each corner's process and supply at that temperature.
 
-| Row | Limit | tt | ss | ff | fs | sf | Bench | Core |
+| Row | Limit | tt | ss | ff | fs | sf | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 599.91 | 600.52 | 599.35 | 600.45 | 600.14 | trim | extracted |
 | Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.1 | 16.9 | 19.6 | 24.4 | 22.9 | trim | extracted |
@@ -75,15 +75,14 @@ temperature in its name is run at each corner's process and supply at that tempe
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC errors in the kit's
 KLayout deck and in Magic, an LVS match of 259 devices and 27 ports, and Vref of the core alone at
 code 7 within 594 to 606 mV at the five corners (596.4 mV at worst). Its layout is pictured in
-`doc/layout.png`. Each run also plants two faults in a copy of the project and sees them caught: the
-start-up detector's pull-up on the wrong net fails the startup row at ff and fs, and the amplifier's
-inputs swapped in the layout script fail LVS.
+`doc/layout.png`. Each run also plants a fault in a copy of the project and sees it caught: the
+amplifier's inputs swapped in the layout script fail LVS.
 
 The model rows compare `sibvref/model.py`, built from block testbenches, with the whole macro. The
 controller rows come from Icarus (`rtl/sibvref_tac.sv` and its testbenches), from one run of the
 controller through ngspice's d_cosim on the transistor macro, and from the kit's OpenROAD flow
 (`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
-start-up pull-up on the wrong net, an inverted trim3 in the tap decoder (the macro then sits 16.6 mV
+start-up detector's pull-up on the wrong net (the startup row fails at ff and fs), an inverted trim3 in the tap decoder (the macro then sits 16.6 mV
 from the model) and the controller's key compared on 15 bits. The one open item is listed in
 `signoff/pending`: 2.4% of parts lie outside the trim reach in the production screen.
 

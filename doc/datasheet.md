@@ -94,8 +94,11 @@ signoff/sibvref.toml`.
 | TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 66 | | | | | model | model |
 
 The controller passes its Icarus testbench with no failure and no unknown output after reset. Routed
-on sky130hd at 50 MHz with a 5% derate, its worst setup slack is 13.0 ns, its worst hold slack 0.24 ns
-(slow and fast Liberty corners), and the routed block has no routing, DRC or antenna violation.
+on sky130hd at 50 MHz with a 5% derate, its worst setup slack is 13.0 ns and its worst hold slack
+0.24 ns, and the routed block has no routing, DRC or antenna violation. The DRC is the flow's own
+KLayout deck for sky130hd, which checks the metal and via layers, not the cells' front-end rules. It is timed at the cell
+library's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) corners. The library has no view at 125 C
+or at 1.62 V, so these two corners stand in for the macro's range.
 
 ![Vref against temperature after trim](plots/vref_temperature.png)
 
@@ -110,13 +113,14 @@ on sky130hd at 50 MHz with a 5% derate, its worst setup slack is 13.0 ns, its wo
 ## Operation
 
 Vref starts without help. A start-up circuit pulls the mirror gate low until the branch current
-passes about three quarters of nominal, and Vref is within 1% of its final value 60 us after a 10 us supply
-ramp at the slowest corner. Vref has a source impedance of about 210 kOhm and 40 pF of its own, so
+passes about three quarters of nominal, and Vref is within 1% of its final value 60 us after a
+10 us supply ramp at the slowest corner. Vref has a source impedance of about 210 kOhm and 40 pF of its own, so
 its output pole sits near 18 kHz and filters the loop's noise. You must not load vref with a
 resistive path to ground. 1 nA drawn from vref moves it by 0.2 mV.
 
-The temperature voltage vtemp falls by about 1.9 mV/C, from 826 mV at -40 C to 519 mV at 125 C (tt). Digitise it against 2 Vref and calibrate it
-at two temperatures, -40 and 125 C in production or any two points in use. The remaining error of
+The temperature voltage vtemp falls by about 1.9 mV/C, from 826 mV at -40 C to 519 mV at 125 C
+(tt). Digitise it against 2 Vref and calibrate it at two temperatures, -40 and 125 C in
+production or any two points in use. The remaining error of
 the fitted line is at most 2.3 C at every corner.
 
 ## Trim
@@ -154,8 +158,8 @@ model over 2000 parts at tt, gives these yields:
 
 ![Screen through the model](plots/screen.png)
 
-The parts outside the reach are the lowest yield loss. The reach covers 2.1 sigma below the mean
-and 2.6 sigma above it, which falls short of the design target of 3 sigma on each side.
+Most of the yield loss comes from the parts outside the reach. The reach covers 2.1 sigma below
+the mean and 2.6 sigma above it, which falls short of the design target of 3 sigma on each side.
 
 ## Test port and controller
 
