@@ -164,7 +164,8 @@ The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 vs - va is within 5 mV and va (a conducting Q1) is above 0.3 V. The trim bench redoes a point that
 fails from a 10 us supply ramp, and the plain decks stop with an error.
 
-The buffer has an input offset of about 3 mV sigma. To read Vref through the port without it, read
+The buffer has an input offset of about 3 mV sigma (3.5 mV on channel 3 in the port bench's 20
+mismatch samples at 27 C). To read Vref through the port without it, read
 codes 3 and 5 and take the mean: code 5 swaps the buffer's input pair and load, so the offset
 changes sign. The mean keeps the buffer's systematic error, at most 240 uV in 20 mismatch samples
 at 27 C (row `port_mean_error`). The datasheet gives the whole production procedure and the

@@ -115,21 +115,23 @@ or at 1.62 V, so these two corners stand in for the macro's range.
 Vref starts without help. A start-up circuit pulls the mirror gate low until the branch current
 passes about three quarters of nominal, and Vref is within 1% of its final value 60 us after a
 10 us supply ramp at the slowest corner. Vref has a source impedance of about 210 kOhm and 40 pF of its own, so
-its output pole sits near 18 kHz and filters the loop's noise. You must not load vref with a
+its output pole sits near 18 kHz (41 pF with the load, measured by the model bench) and filters
+the loop's noise. You must not load vref with a
 resistive path to ground. 1 nA drawn from vref moves it by 0.2 mV.
 
 The temperature voltage vtemp falls by about 1.9 mV/C, from 826 mV at -40 C to 519 mV at 125 C
-(tt). Digitise it against 2 Vref and calibrate it at two temperatures, -40 and 125 C in
+(trim bench at tt, extracted core). Digitise it against 2 Vref and calibrate it at two temperatures, -40 and 125 C in
 production or any two points in use. The remaining error of
-the fitted line is at most 2.3 C at every corner.
+the fitted line is at most 2.3 C at every corner (trim bench).
 
 ## Trim
 
 Each part is trimmed once at 27 C. The tester reads Vref through the test port for each of the 16
 codes and picks the code whose reading is nearest 600.0 mV, the lower code on a tie
 (`sibvref.measure.pick_code`, which the trim bench and the production screen share). The buffer
-of the test port has an input offset of about 3 mV sigma, so a reading on channel 3 alone is not
-good enough. Channel 5 selects vref with the buffer's input pair and load swapped, so its offset
+of the test port has an input offset of about 3 mV sigma (3.5 mV on channel 3 in the port
+bench's 20 mismatch samples at 27 C, 2.5 mV in the screen's buffer testbench of 30 samples), so a
+reading on channel 3 alone is not good enough. Channel 5 selects vref with the buffer's input pair and load swapped, so its offset
 changes sign, and the mean of the two readings keeps only the buffer's systematic error. That
 error was at most 240 uV in 20 mismatch samples at 27 C, and the model's screen includes it.
 
@@ -137,14 +139,17 @@ A procedure that works:
 
 1. Assert rst_n, then start clk and keep it running.
 2. Send the key frame 16'hA53C, then the command 8'hB0 (port on, channel 3).
-3. For each code from 0 to 15, set the trim register, wait 100 us, and read tp_out.
+3. For each code from 0 to 15, set the trim register, wait 100 us, and read tp_out. The wait is
+   more than ten times the output's 8.7 us time constant. A code change was not simulated as a
+   transient.
 4. Send the key again (it changes nothing while the port is unlocked) and the command 8'hD0
    (channel 5), then read tp_out for each code again.
 5. Take the mean of the two readings of each code, pick the code, and store it.
 6. Send 8'h00 to turn the port off, or reset the controller.
 
-A step is about 1.62 mV. Before trim, Vref at code 7 spreads by about 4.8 mV (1 sigma), and the
-codes reach 10.2 mV below and 12.5 mV above the mean. The production screen, run through the
+A step is about 1.62 mV (trim bench). Before trim, Vref at code 7 spreads by about 4.8 mV
+(1 sigma of the model's 1000 parts, 4.75 mV, and of the trim bench's 30 samples on the schematic,
+4.8 mV), and the codes reach 10.2 mV below and 12.5 mV above the mean. The production screen, run through the
 model over 2000 parts at tt, gives these yields:
 
 | Screen result | Share of parts |
@@ -201,7 +206,7 @@ Vref = (1 + e3) / (1 + e2) (k VBE1 + m dVBE + G Vos), with G = k + m,
 corrected for the leakage at each node. Note that dVBE is measured: in this kit the one-to-eight
 dVBE exceeds VT ln 8 by 0.55 mV at -40 C, 0.73 mV at 27 C and 1.15 mV at 125 C, which m (4.87)
 turns into 2.7 to 5.6 mV at vref. The offset's whole gain to vref, with the diode currents moving,
-is 5.87.
+is 5.87. These figures come from the model bench at tt.
 
 The model bench runs everything and compares the model with the whole macro:
 
