@@ -75,18 +75,30 @@ sweeps: setup layout
 	$(SIM) review_mirror_ratio --corner ss --schematic --at temp=-40,27,125 --out build/sweeps/mirror_ratio 2>&1 | tee build/sweeps/mirror_ratio.log
 	$(SIM) review_mismatch --corner tt --schematic --samples 30 --out build/sweeps/mismatch 2>&1 | tee build/sweeps/mismatch.log
 	for corner in ss ff fs; do \
-	  $(SIM) review_loop_current --corner $$corner --schematic --at vos=0.015,0,-0.04,-0.08,-0.12 --out build/sweeps/loop_current_$$corner; \
+	  $(SIM) review_loop_current --corner $$corner --schematic --at vos=0.03,0.015,0,-0.04,-0.08,-0.12 --out build/sweeps/loop_current_$$corner; \
 	done 2>&1 | tee build/sweeps/loop_current.log
+	for corner in tt ss ff fs sf; do \
+	  $(SIM) review_pulldown --corner $$corner --schematic --out build/sweeps/pulldown_$$corner; \
+	done 2>&1 | tee build/sweeps/pulldown.log
+	for corner in tt ss ff fs sf; do \
+	  for bench in review_adc_vref review_adc_vtemp review_port_turn_on; do \
+	    $(SIM) $$bench --corner $$corner --schematic --out build/sweeps/$${bench#review_}_$$corner; \
+	  done; \
+	done 2>&1 | tee build/sweeps/loading.log
 	for corner in ss fs sf; do \
 	  $(SIM) startup --corner $$corner --schematic --samples 30 --out build/sweeps/startup_mismatch_$$corner; \
 	done 2>&1 | tee build/sweeps/startup_mismatch.log
+	for corner in tt ss ff fs sf; do \
+	  $(SIM) review_slow_ramp --corner $$corner --schematic --out build/sweeps/slow_ramp_$$corner; \
+	  $(SIM) review_sag --corner $$corner --schematic --out build/sweeps/sag_$$corner; \
+	done 2>&1 | tee build/sweeps/supply_events.log
 	$(SIM) trim --corner tt --schematic --samples 30 --out build/sweeps/trim_mismatch 2>&1 | tee build/sweeps/trim_mismatch.log
 
 # Runs outside CI: each block's shortest bench at the crossings of the passives against the
 # transistors (configuration benches/review/crossings.toml)
 crossings: setup layout
 	@mkdir -p build/sweeps
-	signoff sim benches/review/crossings.toml dc loop buffer port startup --corner ss_low,ff_high \
+	signoff sim benches/review/crossings.toml dc loop buffer port startup psrr supply_step startup_ramp --corner ss_low,ff_high \
 	  --out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
 
 # Runs outside CI: the production trim-and-screen through the model, 2000 parts at tt

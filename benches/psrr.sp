@@ -26,5 +26,8 @@ wrdata psrr.txt rejection
 meas ac psrr_db find rejection at=1000
 meas ac psrr_10k_db find rejection at=10000
 meas ac psrr_100_db find rejection at=100
+meas ac psrr_100k_db find rejection at=100000
+meas ac psrr_1meg_db find rejection at=1000000
+meas ac psrr_worst_db min rejection from=10 to=1000000
 .endc
 .end

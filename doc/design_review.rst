@@ -28,7 +28,8 @@ results are recorded in the last column.
        -40, 27 and 125 C: the amplifier stops pushing the current up below 51% of nominal at
        worst (-40 C) and the start-up holds to 88% at ss, -40 C, so the margin is at least 36.8%
        of nominal, and it pulls under 0.06 nA at nominal. Outside CI, ``startup`` with 30 mismatch
-       samples at ss, fs and sf: every sample settles, within 55.5, 58.3 and 37.2 us.
+       samples at ss, fs and sf on the schematic with the folded amplifier: every sample settles,
+       within 58.8, 69.0 and 41.1 us.
    * - R2
      - high
      - The noise budget took the amplifier's noise gain as m and counted M3 alone, so its own
@@ -226,11 +227,136 @@ results are recorded in the last column.
      - The mirror keeps its 40 um2 units, and the degeneration lowers the loop's gain at every
        current.
      - Outside CI, ``review_loop_current``: a DC source in series with the amplifier's vs input
-       moves the closed loop to other branch currents. At ss, ff and fs the phase margin is at
-       least 48.3 degrees from 0.85 to 2.1 times the nominal current (ff at 2.1 times; at ss the
-       loop reaches 1.76 times before the mirror runs out of headroom). Below about 0.85 times
-       the start-up pulls vg and the loop does not regulate, so half the nominal current is a
-       state of the start-up, which the 30-sample start-up runs at ss, fs and sf cover (R1).
+       moves the closed loop to other branch currents. With the folded amplifier (R20) the phase
+       margin is 80.5 to 86.6 degrees at ss from 1.0 to 1.76 times the nominal current, 62.1 to
+       63.6 degrees at ff and 69.2 to 78.0 degrees at fs from 0.85 to 2.15 times. At ss the loop
+       stops regulating near 1.9 times, where Vref would pass 1 V. Below about 0.85 times the
+       start-up pulls vg and the loop does not regulate, so half the nominal current is a state of
+       the start-up, which the 30-sample start-up runs at ss, fs and sf cover (R1). Outside CI,
+       ``review_pulldown``: with the amplifier driven to its full pull-up on vg (29 to 67 uA from
+       the second-stage PMOS), the start-up's pull-down still holds vg at 47 to 176 mV at the five
+       corners, so the mirror is fully on.
+
+Review of the landed macro
+--------------------------
+
+Findings R19 to R24 and R29 came from the review of the landed macro, tried as its ADC and its
+integrator would use it, and from a review of the revised plan. Figures marked extracted come from
+``signoff run signoff/sibvref.toml`` on the drawn core. The others are outside CI, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 35
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - R19
+     - high
+     - vref has a source impedance of about 210 kOhm with 40 pF, and a 2 pF sample took 26 to
+       29 mV from it, while the datasheet told the integrator to load vref with the ADC's
+       reference input.
+     - vref is for high-impedance inputs only, and the datasheet says so with the droop of one
+       sample. The ADC reference buffer (R32, R33) is later work.
+     - Outside CI, ``review_adc_vref`` at five corners: a 2 pF MIM capacitor reset to 0 V and
+       connected for 0.5 us through a kit transmission gate takes 27.8 to 28.4 mV at the first
+       sample, 132 to 167 mV after ten at 1 MS/s and 153 to 227 mV at a steady 1 MS/s. vref
+       recovers to 0.1 mV in 36 to 65 us. ``review_adc_vtemp``: vtemp onto 1 pF is back within
+       0.29 mV 0.51 to 0.55 us after the switch closes, but at ss it still reads 0.28 mV low when
+       the switch opens at 0.5 us.
+   * - R20
+     - high
+     - The amplifier held vg to vss above its dominant pole, so rejection fell below 40 dB at
+       3.7 kHz and to 21.8 to 25.0 dB near 400 kHz, and a 100 mV supply step moved Vref by 5.4 to
+       6.5 mV.
+     - The amplifier is folded: a PMOS pair into NMOS sinks and cascodes, a PMOS load to vdd, a
+       PMOS second stage with an NMOS sink, and the Miller capacitor (2 pF, 120 kOhm) from vg to
+       the first stage's output. vg then follows vdd at every frequency.
+     - ``psrr_band`` (worst from 10 Hz to 1 MHz, at least 40 dB) and ``supply_step`` (100 mV with
+       1 us edges, port off, at most 1 mV) at every corner, extracted: see the README. The landed
+       amplifier, put back in a scratch copy, fails both rows at every corner (21.8 to 25.0 dB,
+       5.4 to 6.5 mV). The noise, phase-margin and start-up rows and the R18 runs were repeated.
+   * - R21
+     - high
+     - The startup bench could not see a dead start-up: the 10 us ramp couples enough charge to
+       start the core, so the planted start-up fault passed at tt.
+     - The start-up benches also ramp vdd over 1 ms and dip it to 0.5 V and 1.0 V for 10 us, and
+       each run ends with the loop check and Vref against its op. A 10 ms ramp and a 100 us sag
+       to 1.3 V run in ``make sweeps``.
+     - ``startup_slow_ramp`` and ``startup_dip`` rows at every corner, extracted. The planted fault
+       ``startup_pullup`` now points at ``startup_slow_ramp`` and fails it at every corner.
+   * - R22
+     - medium
+     - While vdd rose through 1.2 to 1.4 V, Vref ran up to 114 mV above its final value at ss on a
+       1 ms ramp. The cause was the first stage's slew with a starved tail (design notes).
+     - The folded amplifier removed the slew excursion. A DC excursion of 6.5 mV at 1.2 V (tt)
+       remained, from the cascodes of M1 and M2 leaving saturation before M3's, and MC3 was cut to
+       70% of their width, which trades PSRR at 1 kHz at sf (56 dB on the schematic) against the
+       excursion. The datasheet gives the supply above which Vref is valid.
+     - ``startup_overshoot`` (at most 6 mV on the 1 ms ramp) at every corner, extracted. The 0.5 V
+       dip is not bounded: after it Vref runs up to 85 mV high at ff and is back within 1% 20 us
+       after the dip ends (schematic), and the datasheet says so.
+   * - R23
+     - medium
+     - The pair was drawn A B B A with no dummies, the va-side gates 1.035 um from the n-well edge
+       and the vs-side gates 16 um or more.
+     - Every matched group is drawn with dummies at both ends (the pair D A B B A D) and every gate
+       sits at least 3 um from any n-well edge, at equal distances within its group.
+     - ``make layout`` prints each group's centroids and smallest gate-to-well distance: pair,
+       mirror units and cascodes 3.000 um, first-stage load 3.290 um, folding cascodes 5.180 um,
+       folding sinks 5.035 um, every group's members on one centroid (MC3, at 70% width, 0.75 um
+       above the other cascodes). ``signoff run signoff/core.toml``: DRC clean, LVS match.
+   * - R24
+     - medium
+     - Rref was not interleaved with R2 or R_low, its centroid 33 um from R2's, with one end dummy
+       in each row.
+     - Rref is spread through all three rows, R2A and R2B interleaved in the outer rows, R_low in
+       the middle, and two dummy columns at each end of every row.
+     - ``make layout`` prints R2A, R2B, Rref, R_low, RM and the shunt on one centroid
+       (55.345, 38.040 um). DRC and LVS of the core.
+   * - R29
+     - high
+     - A capacitor from vg to vdd deepens the rejection valley, because its current and the loop's
+       correction are in antiphase.
+     - No such capacitor. The amplifier's output is referred to vdd (R20).
+     - ``psrr_band`` at every corner, extracted.
+
+Later work
+----------
+
+These findings of the same reviews are left to later changes, each with its rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Id
+     - Rule
+   * - R25
+     - The model characterises each diode's mismatch at every temperature of the sweep, and its
+       spread of TC after trim is compared with a transistor trim Monte Carlo.
+   * - R26
+     - The trim procedure accepts or rejects each part: the pick returns the code, the corrected
+       residual and whether the target lies inside the reach, and the screen reports shipped,
+       rejected and escaped parts.
+   * - R27
+     - The trim Monte Carlo on the extracted core reaches at least 59 of 60 dice at tt.
+   * - R28
+     - Block mismatch runs are made at 27 C, each buffer instance of the reading's testbench is
+       biased on its own, and the known reading error is subtracted.
+   * - R30
+     - The non-PTAT error before trim is at most 2.5 mV sigma, with a yield row on 30 samples and
+       a screen on vs - va.
+   * - R31
+     - The mean of channels 3 and 5 stays within 0.1 mV of the tt correction at every corner, and
+       the screen counts false rejects as well as escapes.
+   * - R32
+     - The ADC reference buffer's droop row fixes its loop transconductance, and its stability
+       holds at full load and over the capacitor's range.
+   * - R33
+     - The ADC reference buffer is a macro of its own, biased from sibvref's ibias port.
 
 Crossings
 ---------
@@ -245,7 +371,9 @@ the passives low is 29.5 uA, which the specification does not bound away from th
 Production screen
 -----------------
 
-``make screen`` (``signoff sim signoff/sibvref.toml screen --corner tt``, outside CI) builds the
+The figures in this section were made with the landed two-stage amplifier, before R20, and
+have not been made again. ``make screen`` (``signoff sim signoff/sibvref.toml screen --corner tt``,
+outside CI) builds the
 model from its block testbenches at tt, draws 2000 parts from the blocks' mismatch (block seeds 7
 and 11, population seed 5), and runs the tester's procedure on each: the key and 8'hB0, a reading
 of every code on channel 3, the key again and 8'hD0, a reading of every code on channel 5, and the
@@ -282,7 +410,14 @@ Trim under mismatch
 -------------------
 
 ``signoff sim signoff/sibvref.toml trim --corner tt --schematic --samples 30`` (``make sweeps``,
-outside CI) gave these samples. Vref at code 7 is the reading before trim.
+outside CI) gave these samples with the folded amplifier. Vref at code 7 is the reading before
+trim. 26 of the 30 meet 60 ppm/C, and the four that miss sit at codes 12 to 15, where trim turns a
+non-PTAT error into slope. The landed amplifier met 60 ppm/C in all 30 (worst 56.5 ppm/C) with
+other draws. Its offset had the same 0.5 mV sigma, but the folded amplifier's offset now drifts by
+88 uV sigma from -40 to 125 C against 6 uV before (``review_mismatch`` at -40 and 125 C, 30
+samples). The load and sinks run in strong inversion and the pair in weak inversion, so their
+shares of the offset scale differently with temperature, but no run has isolated the drift's
+source. The yield after trim is later work (R27, R30).
 
 .. list-table::
    :header-rows: 1
@@ -294,182 +429,182 @@ outside CI) gave these samples. Vref at code 7 is the reading before trim.
      - Box TC (ppm/C)
      - Temperature error (C)
    * - 1
-     - 606.64
-     - 3
-     - 600.62
-     - 35.1
-     - 2.42
+     - 602.18
+     - 6
+     - 600.65
+     - 18.0
+     - 2.19
    * - 2
-     - 603.10
+     - 602.43
      - 5
-     - 600.11
-     - 39.6
-     - 2.37
-   * - 3
-     - 596.79
-     - 9
-     - 599.88
-     - 24.1
-     - 2.08
-   * - 4
-     - 592.86
-     - 12
-     - 600.43
-     - 29.5
-     - 2.00
-   * - 5
-     - 609.33
-     - 1
-     - 600.38
-     - 47.6
-     - 2.48
-   * - 6
-     - 599.87
-     - 7
-     - 599.87
-     - 19.5
-     - 2.15
-   * - 7
-     - 603.56
-     - 5
-     - 600.62
-     - 24.3
-     - 2.35
-   * - 8
-     - 600.06
-     - 7
-     - 600.06
-     - 19.8
-     - 2.15
-   * - 9
-     - 593.85
-     - 11
-     - 599.96
-     - 31.7
-     - 1.96
-   * - 10
-     - 600.33
-     - 7
-     - 600.33
-     - 21.0
-     - 2.15
-   * - 11
-     - 605.05
-     - 4
-     - 600.60
-     - 26.4
-     - 2.37
-   * - 12
-     - 601.15
-     - 6
-     - 599.64
-     - 16.2
-     - 2.25
-   * - 13
-     - 599.67
-     - 7
-     - 599.67
-     - 23.1
-     - 2.17
-   * - 14
-     - 594.48
-     - 11
-     - 600.60
-     - 39.2
-     - 1.88
-   * - 15
-     - 606.29
-     - 3
-     - 600.25
-     - 32.7
-     - 2.31
-   * - 16
-     - 605.17
-     - 4
-     - 600.66
-     - 48.1
-     - 2.44
-   * - 17
-     - 595.91
-     - 10
-     - 600.42
-     - 31.4
-     - 2.01
-   * - 18
-     - 601.63
-     - 6
-     - 600.14
-     - 21.7
+     - 599.44
+     - 38.9
      - 2.26
-   * - 19
-     - 599.44
+   * - 3
+     - 604.34
+     - 4
+     - 599.89
+     - 38.7
+     - 2.34
+   * - 4
+     - 600.32
      - 7
-     - 599.44
-     - 23.4
-     - 2.30
+     - 600.32
+     - 26.4
+     - 2.07
+   * - 5
+     - 600.08
+     - 7
+     - 600.08
+     - 28.9
+     - 1.93
+   * - 6
+     - 590.31
+     - 13
+     - 599.31
+     - 81.2
+     - 1.36
+   * - 7
+     - 599.48
+     - 7
+     - 599.48
+     - 24.6
+     - 2.04
+   * - 8
+     - 597.33
+     - 9
+     - 600.35
+     - 28.8
+     - 2.01
+   * - 9
+     - 599.10
+     - 8
+     - 600.62
+     - 22.3
+     - 2.01
+   * - 10
+     - 604.82
+     - 4
+     - 600.34
+     - 25.1
+     - 2.19
+   * - 11
+     - 591.80
+     - 12
+     - 599.37
+     - 71.4
+     - 1.57
+   * - 12
+     - 602.97
+     - 5
+     - 599.98
+     - 19.7
+     - 2.12
+   * - 13
+     - 593.89
+     - 11
+     - 599.99
+     - 35.8
+     - 1.77
+   * - 14
+     - 607.31
+     - 2
+     - 599.87
+     - 52.6
+     - 2.45
+   * - 15
+     - 608.30
+     - 1
+     - 599.43
+     - 49.8
+     - 2.39
+   * - 16
+     - 601.51
+     - 6
+     - 600.02
+     - 36.0
+     - 2.25
+   * - 17
+     - 608.11
+     - 1
+     - 599.31
+     - 55.5
+     - 2.49
+   * - 18
+     - 594.49
+     - 11
+     - 600.59
+     - 44.4
+     - 1.81
+   * - 19
+     - 595.00
+     - 10
+     - 599.51
+     - 28.2
+     - 1.98
    * - 20
-     - 606.40
-     - 3
-     - 600.36
-     - 56.5
-     - 2.54
+     - 596.73
+     - 9
+     - 599.75
+     - 23.7
+     - 2.01
    * - 21
-     - 595.44
+     - 595.41
      - 10
      - 599.97
-     - 27.6
-     - 2.09
+     - 49.7
+     - 1.63
    * - 22
-     - 597.55
-     - 9
-     - 600.58
-     - 28.3
-     - 2.05
+     - 600.33
+     - 7
+     - 600.33
+     - 25.1
+     - 1.98
    * - 23
-     - 596.21
-     - 10
-     - 600.73
-     - 29.0
-     - 2.01
+     - 599.70
+     - 7
+     - 599.70
+     - 20.3
+     - 2.18
    * - 24
-     - 608.08
-     - 1
-     - 599.32
-     - 52.7
-     - 2.56
+     - 588.58
+     - 14
+     - 599.35
+     - 87.5
+     - 1.42
    * - 25
-     - 598.20
-     - 8
-     - 599.71
-     - 21.6
-     - 2.24
-   * - 26
-     - 596.65
-     - 9
-     - 599.67
-     - 41.5
-     - 1.89
-   * - 27
-     - 593.14
-     - 11
-     - 599.34
-     - 50.7
-     - 1.86
-   * - 28
-     - 600.82
+     - 600.88
      - 6
-     - 599.32
-     - 36.2
-     - 2.35
+     - 599.40
+     - 35.6
+     - 2.29
+   * - 26
+     - 605.67
+     - 3
+     - 599.63
+     - 30.7
+     - 2.28
+   * - 27
+     - 601.99
+     - 6
+     - 600.49
+     - 17.5
+     - 2.22
+   * - 28
+     - 604.41
+     - 4
+     - 600.00
+     - 47.8
+     - 2.28
    * - 29
-     - 592.58
-     - 12
-     - 600.15
-     - 39.9
-     - 1.85
+     - 607.45
+     - 2
+     - 600.07
+     - 53.3
+     - 2.34
    * - 30
-     - 595.75
-     - 10
-     - 600.34
-     - 34.9
-     - 1.95
+     - 587.80
+     - 15
+     - 600.04
+     - 86.9
+     - 1.42

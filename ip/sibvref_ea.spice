@@ -2,44 +2,62 @@
 
 .subckt sibvref_ea vdd vss va vs vg vt
 
-* tail, two tail units stretched to L=4
-* gm/ID 14, 0.05 uA/um at L=4, tt
-* The same W/L as a tail unit gives about 1 uA each, and the longer channel raises the tail's
-* output resistance, which sets the supply rejection of the mirror-loaded first stage.
-XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail, three tail units stretched to L=8, 3 uA
+* At ss and sf, -40 C, the tail keeps only 0.12 to 0.2 V across it (va 0.80 V). With L=4 its
+* low output resistance there cost 7 dB of rejection near 100 kHz at sf. W/L matches the
+* tail-unit diode.
+XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * input pair, wells on the common source
-* 1120 um2 a device for an offset near 0.33 mV sigma a device. W/L of 23 holds Vsg low enough
-* for the tail at ss, 1.62 V, -40 C (va 0.81 V), and the low load gate leaves the pair its
-* margin at fs, 1.62 V, 125 C (va 0.50 V, pair threshold 0.11 V)
-XMA da va tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=7 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMB o1 vs tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=7 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* 1130 um2 a device (0.34 mV sigma of Vgs each, 40 samples at tt). W/L of 45 keeps the tail's
+* headroom at ss and sf, -40 C, and leaves the pair 0.2 V of Vsd at fs, 125 C (va 0.50 V).
+XMA fa va tail tail sky130_fd_pr__pfet_01v8_lvt w=226 l=5 ad=65.54 as=65.54 pd=452.58 ps=452.58
+XMB fb vs tail tail sky130_fd_pr__pfet_01v8_lvt w=226 l=5 ad=65.54 as=65.54 pd=452.58 ps=452.58
 
-* first-stage load
-* Deep weak inversion keeps its gate, and so the pair's drains, low at 125 C. A larger load
-* (W=48, L=20) cut the offset to 0.52 mV but put the mirror pole near 300 kHz and the loop's
-* phase margin at 47 degrees, so W=32, L=16 is kept (0.49 mV sigma over 30 samples at tt)
-XML1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XML2 o1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* folding sinks, 2 uA each, two L=20 devices in series
+* The kit's models stop at L=20, and the stack acts as L=40. Its area holds the Vgs mismatch to
+* 0.13 mV sigma a stack. The sinks still make most of the amplifier's noise (50 of its 59 uV
+* at vref, tt).
+XMFA1 fa vnb fa_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFA2 fa_s vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFB1 fb vnb fb_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFB2 fb_s vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* second stage, eight times the load's W/L, so that o1 sits within 20 mV of da at 6 uA
-XMN2 vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* folding cascodes
+XMCA xa vcn fa vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB o1 vcn fb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second-stage load, six tail units
-XMP2A vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2B vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2C vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2D vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2E vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2F vg vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* first-stage load to vdd, 0.5 uA a side
+* The output o1 is referred to vdd, so the second stage holds vg to vdd at every frequency.
+* Strong inversion (W/L of 0.1) keeps the load's gm near a seventh of the pair's, so its
+* 1.3 mV sigma of Vgs adds about 0.27 mV to the offset (0.5 mV sigma in all, 30 samples at tt).
+XMLA xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB o1 xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, 6 uA from three sink units
+* The PMOS is short to keep its gate load on o1 small. It runs near the load's current density, so
+* o1 sits within 55 mV of xa and the systematic offset stays below 30 uV at every corner.
+XMP2 vg o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=4 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XMN21 vg vnb n2_s vss sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMN22 n2_s vnb vss vss sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* sink bias, 2 uA into a sink unit
+XMBS vnb vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNS1 vnb vnb ns_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNS2 ns_s vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* cascode bias, 0.5 uA
+* A narrow device in strong inversion puts the folding nodes near 0.22 V at -40 C and 0.31 V at
+* 125 C, between the sink stacks' saturation and the pair's drain limit at fs
+XMBC vcn vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
 * Miller capacitor and zero resistor
-* 1.06 pF puts the loop's unity gain near 0.3 MHz. The mirror's degeneration lowers the loop gain
-* and the supply's path into the mirror by the same factor, so PSRR stays above 47 dB.
-XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-* Twelve units (120 kOhm) put the zero near 1.3 MHz, where it recovers the phase lost to the
-* pole of the large load mirror (phase margin 54 to 62 degrees on the extracted core)
+* 2 pF puts the loop's unity gain near 0.27 MHz, well below the load's mirror pole. Twelve
+* units (120 kOhm) give 63 to 80 degrees of phase margin. A larger resistor adds margin but lets
+* vg float above 300 kHz, where rejection then falls below 40 dB at sf.
+XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRZ1 cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.69 l=20

@@ -152,12 +152,22 @@ XRM2 RM_1 RM_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM3 RM_2 RM_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM4 RM_3 ve2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* dummies at the array ends
+* dummies, two columns at each end of the array and the spare places of the outer rows
 XRD1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD3 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD4 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD5 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD6 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD7 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD8 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD9 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD10 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD11 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD12 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD13 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD14 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD15 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD16 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 .ends sibvref_resistors

@@ -198,21 +198,27 @@ def _contact_strip(cell, cx, y0, y1, licon_enc):
     return my0 - M1_MCON_END, my1 + M1_MCON_END
 
 
-def mosfet(model, w, l, nf=1, shared=True):
+def mosfet(model, w, l, nf=1, shared=True, series=False, tie=None, diode=False):
     """Draws a MOSFET with nf fingers of w/nf each, and a tap on either side.
 
     The fingers share their source and drain diffusion when shared is true,
-    otherwise each finger has its own diffusion island."""
-    key = ("mosfet", model, w, l, nf, shared)
+    otherwise each finger has its own diffusion island. With series, the nf gates of
+    width w sit in series on one diffusion, each inner region contacted (pins m1, m2, ...).
+    tie="source" joins the source to the left tap, tie="all" makes a dummy with every
+    terminal on that tap, and diode joins gate and drain."""
+    key = ("mosfet", model, w, l, nf, shared, series, tie, diode)
     if key in _cache:
         return _cache[key]
+    if series and not shared:
+        raise ValueError("a series stack shares its diffusion")
 
     pmos = "pfet" in model
     lvt = model.endswith("_lvt")
     length = nm(l)
-    finger = nm(w) // nf // GRID * GRID
+    finger = nm(w) if series else nm(w) // nf // GRID * GRID
     short = model.replace("sky130_fd_pr__", "")
     name = f"{short}_w{tag(w)}_l{tag(l)}" + (f"_nf{nf}" if nf > 1 else "") + ("" if shared or nf == 1 else "_split")
+    name += ("_stack" if series else "") + {None: "", "source": "_tied", "all": "_dummy"}[tie] + ("_diode" if diode else "")
     cell = gdstk.Cell(name)
 
     # Place sources, drains and gates along x
@@ -226,7 +232,11 @@ def mosfet(model, w, l, nf=1, shared=True):
             gates.append(x)
             x += length
             size = SD_LENGTH if index == nf - 1 else inner
-            regions.append((x, x + size, "d" if index % 2 == 0 else "s"))
+            if series:
+                role = "d" if index == nf - 1 else f"m{index + 1}"
+            else:
+                role = "d" if index % 2 == 0 else "s"
+            regions.append((x, x + size, role))
             x += size
         islands.append((0, x))
     else:
@@ -275,13 +285,18 @@ def mosfet(model, w, l, nf=1, shared=True):
     source_bus = (-600, -280)
     drain_bus = (contact_y + 370, contact_y + 370 + PIN_SIZE)
     spans = {"s": [], "d": []}
+    inner_strips = {}
     for x0, x1, role in regions:
         cx = (x0 + x1) // 2
         m0, m1 = _contact_strip(cell, cx, 0, finger, DIFF_LICON_ENC)
         if role == "s":
             box(cell, "met1", cx - 115, source_bus[0], cx + 115, m1)
-        else:
+        elif role == "d":
             box(cell, "met1", cx - 115, m0, cx + 115, drain_bus[1])
+        else:
+            box(cell, "met1", cx - 115, m0, cx + 115, m1)
+            inner_strips[role] = (cx - 115, m0, cx + 115, m1)
+            continue
         spans[role].append(cx)
     ends = {}
     for role, bus in (("s", source_bus), ("d", drain_bus)):
@@ -308,6 +323,22 @@ def mosfet(model, w, l, nf=1, shared=True):
         tap_pads.append((cx - PIN_SIZE // 2, y0, cx + PIN_SIZE // 2, y1))
         box(cell, "met1", *tap_pads[-1])
 
+    # Strap gate to drain, and tie a dummy's terminals to its left tap
+    gx0, gy0, gx1, gy1 = gate_pad
+    tx0, ty0, tx1, ty1 = tap_pads[0]
+    sx0, sy0, sx1, sy1 = ends["s"]
+    if diode or tie == "all":
+        box(cell, "met1", gx0, gy0, ends["d"][2], ends["d"][3])
+    if tie == "all":
+        box(cell, "met1", tx0, ty1 - 10, tx1, gy1)
+        box(cell, "met1", tx0, gy0, gx0 + 10, gy1)
+        for x0, y0, x1, _ in inner_strips.values():
+            box(cell, "met1", x0, sy0, x1, y0 + 10)
+            box(cell, "met1", sx0, sy0, x1, sy1)
+    if tie in ("source", "all"):
+        box(cell, "met1", min(tx0, sx0), sy0, max(tx1, sx1), sy1)
+        box(cell, "met1", tx0, sy0, tx1, ty0 + 10)
+
     # Butt the implants halfway between diffusion and taps
     device_implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
     half_gap = DIFF_SPACE // 2
@@ -331,9 +362,31 @@ def mosfet(model, w, l, nf=1, shared=True):
         "b": pin(*tap_pads[0]),
         "b_right": pin(*tap_pads[1]),
     }
-    device = Device(cell, pins, model, {"w": um(finger * nf), "l": l, "nf": nf})
+    for role, strip in inner_strips.items():
+        pins[role] = pin(*strip)
+    width = finger if series else finger * nf
+    device = Device(cell, pins, model, {"w": um(width), "l": l, "nf": nf})
     _cache[key] = device
     return device
+
+
+def tap_strip(cell, x0, y0, x1, y1, pmos=False):
+    """Draws a tap strip over the box x0, y0, x1, y1 (um), contacted along its length and covered by li alone.
+
+    A p-tap beside an NMOS, an n-tap inside a PMOS well. Its contacts keep the n-diffusion
+    around it within the kit's latch-up reach."""
+    left, bottom, right, top = nm(x0), nm(y0), nm(x1), nm(y1)
+    box(cell, "tap", left, bottom, right, top)
+    along_x = right - left > top - bottom
+    if along_x:
+        middle = (bottom + top) // 2
+        lx0, _, lx1, _ = cuts(cell, "licon", left, middle - 85, right, middle + 85, TAP_LICON_END, 0)
+        box(cell, "li", lx0 - LI_LICON_END, bottom, lx1 + LI_LICON_END, top)
+    else:
+        middle = (left + right) // 2
+        _, ly0, _, ly1 = cuts(cell, "licon", middle - 85, bottom, middle + 85, top, 0, TAP_LICON_END)
+        box(cell, "li", left, ly0 - LI_LICON_END, right, ly1 + LI_LICON_END)
+    box(cell, "nsdm" if pmos else "psdm", left - IMPLANT_ENC, bottom - IMPLANT_ENC, right + IMPLANT_ENC, top + IMPLANT_ENC)
 
 
 def res_high_po(l, w=0.69):
@@ -457,6 +510,71 @@ def pnp(tie_base=True, pdk_root=None):
     device = Device(cell, pins, "sky130_fd_pr__pnp_05v5_W3p40L3p40", {})
     _cache[key] = device
     return device
+
+
+def _gates(reference):
+    # Channel areas of one placed device: poly over diffusion
+    poly = reference.get_polygons(layer=LAYER["poly"][0], datatype=LAYER["poly"][1])
+    diff = reference.get_polygons(layer=LAYER["diff"][0], datatype=LAYER["diff"][1])
+    return gdstk.boolean(poly, diff, "and")
+
+
+def _well_edges(cell):
+    # Outline of the merged n-wells as axis-parallel segments. A merge can join a hole to
+    # its outline by a slit walked both ways, so segments that appear twice are dropped.
+    wells = cell.get_polygons(layer=LAYER["nwell"][0], datatype=LAYER["nwell"][1])
+    count = {}
+    for shape in gdstk.boolean(wells, [], "or"):
+        points = [(nm(x), nm(y)) for x, y in shape.points]
+        for start, end in zip(points, points[1:] + points[:1]):
+            if start != end:
+                key = tuple(sorted((start, end)))
+                count[key] = count.get(key, 0) + 1
+    return [segment for segment, seen in count.items() if seen == 1]
+
+
+def _distance(rectangle, segment):
+    (x0, y0, x1, y1), ((sx0, sy0), (sx1, sy1)) = rectangle, segment
+    dx = max(0, min(sx0, sx1) - x1, x0 - max(sx0, sx1))
+    dy = max(0, min(sy0, sy1) - y1, y0 - max(sy0, sy1))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def report_matching(cell, groups, minimum=3.0):
+    """Prints each matched group's member centroids and gate-to-n-well-edge distances.
+
+    groups maps a group name to {member: [gdstk.Reference, ...]}. Every gate of a group must
+    lie at least minimum um from the edge of any n-well, and every member at the same distance,
+    or a ValueError is raised after the report."""
+    edges = _well_edges(cell)
+    failures = []
+    for name, members in groups.items():
+        print(f"matching: {name}")
+        spreads = {}
+        for member, references in members.items():
+            area = sx = sy = 0.0
+            nearest = None
+            for reference in references:
+                for gate in _gates(reference):
+                    (x0, y0), (x1, y1) = gate.bounding_box()
+                    size = gate.area()
+                    area += size
+                    sx += size * (x0 + x1) / 2
+                    sy += size * (y0 + y1) / 2
+                    rectangle = (nm(x0), nm(y0), nm(x1), nm(y1))
+                    gap = min(_distance(rectangle, edge) for edge in edges) / 1000
+                    nearest = gap if nearest is None else min(nearest, gap)
+            spreads[member] = nearest
+            print(f"  {member:8s} centroid ({sx / area:8.3f}, {sy / area:8.3f}) um, "
+                  f"gate area {area:7.1f} um2, nearest n-well edge {nearest:6.3f} um")
+        smallest = min(spreads.values())
+        print(f"  smallest gate-to-n-well-edge distance {smallest:.3f} um")
+        if smallest < minimum - 1e-6:
+            failures.append(f"{name} has a gate {smallest:.3f} um from an n-well edge")
+        if max(spreads.values()) - smallest > 0.0025:
+            failures.append(f"{name} members sit at unequal n-well distances")
+    if failures:
+        raise ValueError("; ".join(failures))
 
 
 def write_leaf(cell, pins, path, generator):

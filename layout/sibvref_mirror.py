@@ -32,6 +32,7 @@ ARRAY_GAP = 2.0
 CHANNEL_CLEARANCE = 0.45
 STUB = 1.2
 VIA_DROP = 0.85
+WELL_CLEARANCE = 3.0
 
 
 def via(cell, x, y):
@@ -59,6 +60,7 @@ class Spot:
         self.x = snap(x)
         self.y = None
         self.rotation = rotation
+        self.reference = None
 
     def _turn(self, px, py):
         if self.rotation:
@@ -80,7 +82,18 @@ class Spot:
 
     def place(self, cell, y):
         self.y = snap(y)
-        cell.add(gdstk.Reference(self.device.cell, (self.x, self.y), rotation=math.pi / 2 if self.rotation else 0))
+        self.reference = gdstk.Reference(self.device.cell, (self.x, self.y), rotation=math.pi / 2 if self.rotation else 0)
+        cell.add(self.reference)
+
+    def gates(self):
+        poly = [p for p in self.device.cell.polygons if (p.layer, p.datatype) == devices.LAYER["poly"]]
+        diff = [p for p in self.device.cell.polygons if (p.layer, p.datatype) == devices.LAYER["diff"]]
+        boxes = []
+        for channel in gdstk.boolean(poly, diff, "and"):
+            (x0, y0), (x1, y1) = channel.bounding_box()
+            (ax, ay), (bx, by) = self._turn(x0, y0), self._turn(x1, y1)
+            boxes.append((min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)))
+        return boxes
 
     def layer_box(self, layer):
         spec = devices.LAYER[layer]
@@ -183,6 +196,8 @@ def build():
 
     # Size the devices from the netlist
     unit = inst[UNITS[0]]
+    for name in UNITS[1:]:
+        assert inst[name].params == unit.params, f"{name} differs from {UNITS[0]} in size"
     finger = unit.params["w"] / 2
     unit_device = devices.mosfet(unit.model, finger, unit.params["l"])
     dummy = inst[DUMMIES[0]]
@@ -192,8 +207,9 @@ def build():
     for name in UNITS:
         drain = inst[name].nodes[0]
         cascode_of[name] = next(c for c in inst.values() if c.name.upper().startswith("XMC") and c.nodes[2] == drain)
-    cascode = cascode_of[UNITS[0]]
-    cascode_device = devices.mosfet(cascode.model, cascode.params["w"] / 2, cascode.params["l"])
+    cascode_device = {}
+    for name, item in cascode_of.items():
+        cascode_device[name] = devices.mosfet(item.model, item.params["w"] / 2, item.params["l"])
 
     def single(name):
         item = inst[name]
@@ -244,10 +260,13 @@ def build():
         device = dummy_device if name in DUMMIES else unit_device
         slots.append(Spot(device, x))
         x += device.pins["b_right"].x - device.pins["b"].x
+
+    # Stack each cascode on its own unit's column
     cascodes = []
     for spot, name in zip(slots[1:-1], slot_names[1:-1]):
-        shift = unit_device.pins["d"].x - cascode_device.pins["s"].x
-        cascodes.append((Spot(cascode_device, spot.x + shift), cascode_of[name]))
+        device = cascode_device[name]
+        shift = unit_device.pins["d"].x - device.pins["s"].x
+        cascodes.append((Spot(device, spot.x + shift), cascode_of[name]))
     last_tap = slots[-1].x + dummy_device.pins["b_right"].x
 
     def after(tap, device, gap=DEVICE_GAP):
@@ -342,10 +361,14 @@ def build():
         spot.place(cell, array_y)
     between_base = snap(mirror_y + unit_device.pins["d"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
     between_far = between_base + (between_count - 1) * TRACK
-    cascode_y = between_far + PAD / 2 + CHANNEL_CLEARANCE - cascode_device.pins["s"].box[1]
+    # Align the cascodes at the top of their diffusion
+    # A narrower cascode is placed with its diffusion top level with the others, to keep its
+    # gate pad, drain bus and n-well distance equal. Its centroid sits half the difference higher.
+    widest = max(cascode_device.values(), key=lambda device: device.params["w"])
+    cascode_top = between_far + PAD / 2 + CHANNEL_CLEARANCE - widest.pins["s"].box[1] + widest.params["w"]
     for spot, _ in cascodes:
-        spot.place(cell, cascode_y)
-    outputs_base = snap(cascode_y + cascode_device.pins["d"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
+        spot.place(cell, cascode_top - spot.device.params["w"])
+    outputs_base = snap(max(spot.box("d")[3] for spot, _ in cascodes) + CHANNEL_CLEARANCE + PAD / 2)
     above_base = snap(array_y + unit_resistor.pins["b"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
 
     # Draw the channels
@@ -397,7 +420,8 @@ def build():
     hline(cell, rail_y, taps[0], max(taps))
     for x in sorted(set(round(t, 3) for t in taps)):
         via(cell, x, rail_y)
-    cascode_rail = snap(cascode_y + finger / 2)
+    narrowest = min(spot.device.params["w"] for spot, _ in cascodes)
+    cascode_rail = snap(cascode_top - narrowest / 2)
     cascode_taps = []
     for spot, _ in cascodes:
         cascode_taps += [spot.px("b"), spot.px("b_right")]
@@ -418,10 +442,27 @@ def build():
     via(cell, vc_column, cascode_gate_y)
     vline(cell, vc_column, between.y(inst["XMCB"].nodes[0]), cascode_gate_y)
 
-    # Merge the n-wells of each pfet row and the implants of each resistor group
+    # Collect the members of each matched group
+    groups = {"mirror units": {}, "cascodes": {}}
+    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
+        groups["mirror units"].setdefault(name, []).append(spot)
+    for spot, item in cascodes:
+        groups["cascodes"].setdefault(item.name.upper(), []).append(spot)
+
+    # Cover both pfet rows with one n-well
+    # The well reaches 3 um past every matched gate. The kit's models carry no
+    # well-proximity terms, so a gate near the edge would shift unseen in simulation.
+    pfets = slots + [m5, m6, mt, mcb] + [spot for spot, _ in cascodes]
+    boxes = [spot.layer_box("nwell") for spot in pfets]
+    gates = [gate for members in groups.values() for spots in members.values() for spot in spots for gate in spot.gates()]
+    rect(cell, "nwell",
+         min(min(b[0] for b in boxes), min(g[0] for g in gates) - WELL_CLEARANCE),
+         min(min(b[1] for b in boxes), min(g[1] for g in gates) - WELL_CLEARANCE),
+         max(max(b[2] for b in boxes), max(g[2] for g in gates) + WELL_CLEARANCE),
+         max(max(b[3] for b in boxes), max(g[3] for g in gates) + WELL_CLEARANCE))
+
+    # Merge the implants of each resistor group
     merged = [
-        ("nwell", slots + [m5, m6, mt, mcb]),
-        ("nwell", [spot for spot, _ in cascodes]),
         ("psdm", array_spots),
         ("psdm", band_spots),
     ]
@@ -449,6 +490,12 @@ def build():
         rect(cell, "met2", x - 0.25, top - STUB, x + 0.25, top)
         devices.label(cell, port, x, top - STUB / 2, "met2", (x - 0.25, top - STUB, x + 0.25, top))
         pins[port] = (round(x, 3), round(top, 3))
+
+    # Print the centroids and well distances of the matched groups
+    devices.report_matching(cell, {
+        group: {name: [spot.reference for spot in spots] for name, spots in members.items()}
+        for group, members in groups.items()
+    })
     return cell, pins
 
 

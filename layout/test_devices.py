@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout-test", "sibvref_devices.gds")
 GAP = 4.0
 RAIL_Y = -2.5
+STRIP_SPACE = 0.3
 RAIL_WIDTH = 0.5
 
 # Devices and the port on each pin
@@ -26,6 +27,9 @@ PLAN = [
     (lambda: devices.mosfet("sky130_fd_pr__nfet_01v8", 1, 4),
      {"d": "nmos_d", "g": "nmos_g", "s": "nmos_s", "b": "vss"}),
     (lambda: devices.cap_mim(25.5, 25.5), {"top": "cap_top", "bot": "cap_bot"}),
+    (lambda: devices.mosfet("sky130_fd_pr__nfet_01v8", 8, 20, nf=2, series=True),
+     {"d": "stack_d", "g": "stack_g", "m1": "stack_m", "s": "stack_s", "b": "vss"}),
+    (lambda: devices.mosfet("sky130_fd_pr__nfet_01v8", 8, 20, nf=2, series=True, tie="all"), {"b": "vss"}),
 ]
 
 
@@ -42,6 +46,11 @@ def main():
         dx, dy = round((x - x0) / 0.005) * 0.005, round(-y0 / 0.005) * 0.005
         top.add(gdstk.Reference(device.cell, (dx, dy)))
         print(f"placed {device.cell.name} at x = {x:.2f} um")
+
+        # Run a p-tap strip under a stack, whose end taps alone leave its middle out of latch-up reach
+        if "_stack" in device.cell.name:
+            strip_top = dy + device.pins["s"].box[1] - STRIP_SPACE
+            devices.tap_strip(top, dx, strip_top - devices.TAP_WIDTH / 1000, dx + device.pins["b_right"].x, strip_top)
 
         # Label each port once, and collect the ground pins
         for key, port in ports.items():

@@ -124,6 +124,27 @@ def settle_time(times, values, final, tolerance, start=0.0):
     return max(0.0, last_out - start)
 
 
+def marked_span(times, values, marks):
+    """The part of a record whose mark is 1, which must be one unbroken run of samples.
+
+    Marks are 0 or 1 (a window that a deck wrote beside its signal). Returns (times, values)."""
+    times, values = _check_series(times, values)
+    if marks is None:
+        raise MeasureError("missing marks")
+    marks = [float(mark) for mark in marks]
+    if len(marks) != len(times):
+        raise MeasureError(f"{len(marks)} marks for {len(times)} samples")
+    if any(mark not in (0.0, 1.0) for mark in marks):
+        raise MeasureError("marks must be 0 or 1")
+    inside = [index for index, mark in enumerate(marks) if mark == 1.0]
+    if len(inside) < 2:
+        raise MeasureError("the marked window holds fewer than two samples")
+    if inside[-1] - inside[0] + 1 != len(inside):
+        raise MeasureError("the marked window is broken")
+    first, last = inside[0], inside[-1] + 1
+    return times[first:last], values[first:last]
+
+
 def startup_time(times, values, band=0.01, low=0.3, high=0.9):
     """Time after which Vref stays within band (a share) of its final value.
 
@@ -134,6 +155,44 @@ def startup_time(times, values, band=0.01, low=0.3, high=0.9):
     if not low < final < high:
         return times[-1] - times[0]
     return settle_time(times, values, final, band * final, times[0])
+
+
+def _check_record(values, final):
+    if values is None or final is None:
+        raise MeasureError("missing record or final value")
+    try:
+        values = [float(value) for value in values]
+        final = float(final)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"garbled record: {error}") from error
+    if not values:
+        raise MeasureError("empty record")
+    if any(math.isnan(value) or math.isinf(value) for value in values + [final]):
+        raise MeasureError("record holds a non-finite value")
+    return values, final
+
+
+def excursion_above(values, final):
+    """Largest rise of a record above its final value, or 0 where it never rises above it."""
+    values, final = _check_record(values, final)
+    return max(0.0, max(values) - final)
+
+
+def valid_supply(supplies, values, final, tolerance):
+    """Supply at the last sample whose value lies outside tolerance of final.
+
+    On a rising supply the value stays within the band from this supply on. A record that never
+    leaves the band gives its first supply, and one that ends outside the band is refused."""
+    values, final = _check_record(values, final)
+    supplies, _ = _check_record(supplies, 0.0)
+    if len(supplies) != len(values):
+        raise MeasureError(f"{len(supplies)} supplies for {len(values)} values")
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    if abs(values[-1] - final) > tolerance:
+        raise MeasureError("the record ends outside the band")
+    outside = [supply for supply, value in zip(supplies, values) if abs(value - final) > tolerance]
+    return outside[-1] if outside else supplies[0]
 
 
 # Loop check: the amplifier's inputs agree and Q1 conducts. A zero-current point has va

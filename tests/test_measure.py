@@ -10,8 +10,10 @@ from sibvref.measure import (
     LOOP_ERROR_LIMIT,
     MeasureError,
     box_tc_ppm,
+    excursion_above,
     gain_db_at,
     loop_regulates,
+    marked_span,
     phase_margin,
     pick_code,
     read_columns,
@@ -19,6 +21,7 @@ from sibvref.measure import (
     startup_time,
     tian_loop_gain,
     two_point_error_c,
+    valid_supply,
 )
 
 
@@ -189,6 +192,43 @@ def test_startup_time_fails_on_a_garbled_record():
         startup_time(None, [0.6, 0.6])
 
 
+# marked window
+def test_marked_span_returns_the_window():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.1, 0.2, 0.3, 0.4, 0.5]
+    assert marked_span(times, values, [0, 1, 1, 1, 0]) == ([1.0, 2.0, 3.0], [0.2, 0.3, 0.4])
+
+
+def test_marked_span_then_settle_time_of_a_recovery():
+    times = [k * 1e-7 for k in range(2001)]
+    marks = [1 if 100 <= k < 2000 else 0 for k in range(2001)]
+    deviations = [0.0 if k < 100 else -0.028 * math.exp(-(k - 100) * 1e-7 / 10e-6) for k in range(2001)]
+    span_times, span_values = marked_span(times, deviations, marks)
+    # back within 0.1 mV after 10 us * ln(280)
+    assert settle_time(span_times, span_values, 0.0, 1e-4, span_times[0]) == pytest.approx(56.3e-6, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("marks", [
+    None,
+    [0, 0, 0, 0],
+    [0, 1, 0, 0],
+    [1, 1, 0, 1],
+    [0, 1, 1],
+    [0, 2, 1, 0],
+    [0, 1, "x", 0],
+])
+def test_marked_span_refuses_bad_marks(marks):
+    with pytest.raises((MeasureError, ValueError)):
+        marked_span([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 0.0, 0.0], marks)
+
+
+def test_marked_span_refuses_a_garbled_record():
+    with pytest.raises(MeasureError):
+        marked_span([0.0, 1.0], [0.0, float("nan")], [1, 1])
+    with pytest.raises(MeasureError):
+        marked_span(None, [0.0, 0.0], [1, 1])
+
+
 # tap pick
 def test_pick_code_nearest_target_either_side():
     assert pick_code({0: 0.590, 1: 0.5995, 2: 0.6010}, 0.600) == 1
@@ -269,3 +309,76 @@ def test_loop_check_fails_on_missing_or_garbled_readings():
             loop_regulates(va, vs)
     with pytest.raises(MeasureError):
         loop_regulates("0.6x8", 0.68)
+
+
+# supply events
+def test_excursion_above_a_bump():
+    times = [k * 1e-6 for k in range(1001)]
+    values = [0.6 + 0.05 * math.exp(-((t - 400e-6) / 50e-6) ** 2) for t in times]
+    assert excursion_above(values, 0.6) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_excursion_above_ignores_a_fall_below():
+    assert excursion_above([0.5, 0.55, 0.603, 0.6], 0.6) == pytest.approx(0.003)
+    assert excursion_above([0.5, 0.59, 0.6], 0.6) == 0.0
+
+
+def test_excursion_above_takes_the_larger_in_either_order():
+    assert excursion_above([0.61, 0.62, 0.6], 0.6) == pytest.approx(0.02)
+    assert excursion_above([0.62, 0.61, 0.6], 0.6) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("values, final", [
+    (None, 0.6),
+    ([], 0.6),
+    ([0.6, float("nan")], 0.6),
+    ([0.6, "0.6x"], 0.6),
+    ([0.6, 0.6], None),
+])
+def test_excursion_above_refuses_bad_records(values, final):
+    with pytest.raises(MeasureError):
+        excursion_above(values, final)
+
+
+def ramp_record(error_per_volt, knee=1.45, final=0.6):
+    """Vref off by error_per_volt below the knee and exact above it, on a 0 to 1.8 V ramp in 1 mV steps."""
+    supplies = [k * 1e-3 for k in range(1801)]
+    values = [final + error_per_volt * max(0.0, knee - supply) for supply in supplies]
+    return supplies, values
+
+
+def test_valid_supply_of_a_linear_error():
+    # 0.1 V/V below 1.45 V leaves the 0.29 mV band at 1.4471 V
+    supplies, values = ramp_record(0.1)
+    assert valid_supply(supplies, values, 0.6, 0.29e-3) == pytest.approx(1.447, abs=0.5e-3)
+
+
+def test_valid_supply_is_the_same_above_or_below():
+    supplies, high = ramp_record(0.1)
+    _, low = ramp_record(-0.1)
+    assert valid_supply(supplies, low, 0.6, 0.29e-3) == pytest.approx(valid_supply(supplies, high, 0.6, 0.29e-3))
+
+
+def test_valid_supply_takes_the_last_excursion_not_the_largest():
+    supplies = [1.0, 1.1, 1.2, 1.3, 1.4, 1.5]
+    early_large = [0.6, 0.65, 0.6, 0.6005, 0.6, 0.6]
+    early_small = [0.6, 0.6005, 0.6, 0.65, 0.6, 0.6]
+    assert valid_supply(supplies, early_large, 0.6, 0.29e-3) == pytest.approx(1.3)
+    assert valid_supply(supplies, early_small, 0.6, 0.29e-3) == pytest.approx(1.3)
+
+
+def test_valid_supply_of_a_record_always_in_band_is_its_first_supply():
+    assert valid_supply([1.0, 1.5, 1.8], [0.6, 0.6001, 0.6], 0.6, 0.29e-3) == 1.0
+
+
+def test_valid_supply_refuses_bad_records():
+    with pytest.raises(MeasureError):
+        valid_supply([1.0, 1.8], [0.6, 0.61], 0.6, 0.29e-3)
+    with pytest.raises(MeasureError):
+        valid_supply([1.0, 1.8], [0.6], 0.6, 0.29e-3)
+    with pytest.raises(MeasureError):
+        valid_supply([1.0, float("nan")], [0.6, 0.6], 0.6, 0.29e-3)
+    with pytest.raises(MeasureError):
+        valid_supply(None, [0.6, 0.6], 0.6, 0.29e-3)
+    with pytest.raises(MeasureError):
+        valid_supply([1.0, 1.8], [0.6, 0.6], 0.6, 0)

@@ -57,13 +57,31 @@ let ea_ma = (abs(@m.xdut.xopen.xcore.xea.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) 
 echo "margin_ea_ma_mv = $&ea_ma"
 let ea_mb = (abs(@m.xdut.xopen.xcore.xea.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "margin_ea_mb_mv = $&ea_mb"
-let ea_ml1 = (abs(@m.xdut.xopen.xcore.xea.xml1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xml1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "margin_ea_ml1_mv = $&ea_ml1"
-let ea_ml2 = (abs(@m.xdut.xopen.xcore.xea.xml2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xml2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "margin_ea_ml2_mv = $&ea_ml2"
-let ea_mn2 = (abs(@m.xdut.xopen.xcore.xea.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "margin_ea_mn2_mv = $&ea_mn2"
-let ea_mp2a = (abs(@m.xdut.xopen.xcore.xea.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_ea_mp2a_mv = $&ea_mp2a"
+let ea_mfa1 = (abs(@m.xdut.xopen.xcore.xea.xmfa1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfa1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfa1_mv = $&ea_mfa1"
+let ea_mfa2 = (abs(@m.xdut.xopen.xcore.xea.xmfa2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfa2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfa2_mv = $&ea_mfa2"
+let ea_mfb1 = (abs(@m.xdut.xopen.xcore.xea.xmfb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfb1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfb1_mv = $&ea_mfb1"
+let ea_mfb2 = (abs(@m.xdut.xopen.xcore.xea.xmfb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfb2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfb2_mv = $&ea_mfb2"
+let ea_mca = (abs(@m.xdut.xopen.xcore.xea.xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmca.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mca_mv = $&ea_mca"
+let ea_mcb = (abs(@m.xdut.xopen.xcore.xea.xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmcb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mcb_mv = $&ea_mcb"
+let ea_mla = (abs(@m.xdut.xopen.xcore.xea.xmla.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmla.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mla_mv = $&ea_mla"
+let ea_mlb = (abs(@m.xdut.xopen.xcore.xea.xmlb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmlb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mlb_mv = $&ea_mlb"
+let ea_mp2 = (abs(@m.xdut.xopen.xcore.xea.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mp2_mv = $&ea_mp2"
+let ea_mn21 = (abs(@m.xdut.xopen.xcore.xea.xmn21.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmn21.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mn21_mv = $&ea_mn21"
+let ea_mn22 = (abs(@m.xdut.xopen.xcore.xea.xmn22.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmn22.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mn22_mv = $&ea_mn22"
+let ea_mbs = (abs(@m.xdut.xopen.xcore.xea.xmbs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmbs.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mbs_mv = $&ea_mbs"
+let ea_mbc = (abs(@m.xdut.xopen.xcore.xea.xmbc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmbc.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_ea_mbc_mv = $&ea_mbc"
 .endc
 .end

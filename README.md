@@ -82,7 +82,7 @@ The model rows compare `sibvref/model.py`, built from block testbenches, with th
 controller rows come from Icarus (`rtl/sibvref_tac.sv` and its testbenches), from one run of the
 controller through ngspice's d_cosim on the transistor macro, and from the kit's OpenROAD flow
 (`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
-start-up detector's pull-up on the wrong net (the startup row fails at ff and fs), an inverted trim3 in the tap decoder (the macro then sits 16.6 mV
+start-up detector's pull-up on the wrong net (the slow-ramp start-up row fails at every corner), an inverted trim3 in the tap decoder (the macro then sits 16.6 mV
 from the model) and the controller's key compared on 15 bits. The one open item is listed in
 `signoff/pending`: 2.4% of parts lie outside the trim reach in the production screen.
 

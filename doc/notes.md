@@ -196,6 +196,130 @@ outside, and a step of 1.76 mV (a 22-unit string) about 0.5%. Either needs a new
 Fewer parts outside would need a smaller non-PTAT spread, that is, larger mirror units and
 amplifier pair. This is left open in signoff/pending.
 
+## Start-up on slow ramps and dips (design review R21)
+
+A 10 us ramp couples enough charge through the mirror to start the core with no start-up circuit,
+so the planted start-up fault passed the startup row at tt. The supply events below now share one
+post script, benches/startup_settle.py.
+
+| Bench | Supply event | Run | Settling timed from |
+|---|---|---|---|
+| startup | 0 to vdd in 10 us | 300 us | the start of the ramp |
+| startup_ramp | 0 to vdd in 1 ms | 1.3 ms | the end of the ramp |
+| startup_dip | vdd to 0.5 V or 1.0 V for 10 us, 3 us edges | 326 us | the end of the dip |
+| review_slow_ramp (make sweeps) | 0 to vdd in 10 ms | 10.3 ms | the end of the ramp |
+| review_sag (make sweeps) | vdd to 1.3 V for 100 us, 10 us edges | 430 us | the end of the sag |
+
+Each deck feeds the supply through 10 Ohm and takes an op at the full supply before its
+transient. The event ends where vdd enters 1 mV of its last value for good. A run is accepted only
+where the op and the last point of the transient both pass the loop check, a run that starts at
+the full supply also passes it at its first point, and Vref ends within 0.29 mV of the op. Any
+other run prints the length of its record after the event as each settling time, so that its row
+fails with a figure.
+
+Two traps came up:
+
+- Trapezoidal integration rang on va and vs while the loop slewed, with steps down to 4 ns, and
+  the 10 us ramp at tt took 23 s of CPU instead of 5 s. Gear removes the ringing and gives the
+  same settling time within 1 us.
+- At ss the op's gmin and source stepping failed and fell back on the zero-current point, so the
+  decks set nodesets on vref, va and vs. A uic transient starts from the nodesets too, which
+  carried the core past its start-up (the overshoot at ss read 19 mV instead of 122 mV), so the
+  ramp decks hold the same nodes at zero with `.ic`.
+
+With the start-up fault, the 1 ms ramp leaves Vref below 20 mV, or the op fails the loop check,
+at every corner, and the startup_slow_ramp row fails at 301 us.
+
+## Vref high while the supply rises (design review R22)
+
+With the two-stage amplifier (NMOS mirror load, second stage MN2), Vref peaks 122 mV above its
+final value at vdd = 1.35 V on a 1 ms ramp at ss, -40 C (49 mV at tt, 58 mV at sf, on the
+schematic). The start-up releases vg at 1.08 V, and its pull-down carries
+no current after that. Up to about 1.36 V the amplifier's first stage then lacks headroom: va is
+0.80 V at -40 C and the pair's threshold 0.68 V, so the tail node sits at vdd, with 0 to 3 mV
+across the tail devices (Vdsat 59 to 72 mV), and the pair carries 1 to 47 nA of the 666 nA tail.
+
+| vdd (V) | Vref (mV) | vs - va (mV) | Tail current (nA) | o1 (V) | vg (V) |
+|---|---|---|---|---|---|
+| 1.10 | 408 | -80 | 1 | 0.63 | 0.006 |
+| 1.20 | 534 | -0.8 | 5 | 0.64 | 0.007 |
+| 1.30 | 667 | +18.5 | 22 | 0.67 | 0.007 |
+| 1.34 | 716 | +26.1 | 47 | 0.57 | 0.021 |
+| 1.40 | 598 | 0.0 | 209 | 0.52 | 0.208 |
+| 1.62 (end) | 598.9 | -0.2 | 666 | 0.52 | 0.426 |
+
+o1 stays above its regulated 0.52 V, so MN2 holds vg near ground and the mirror is fully on, with
+M3 in triode (Vds 94 mV against a Vdsat of 163 mV at 1.20 V). The mirror then acts as a current
+source degenerated from vdd, and Vref rises by 1.3 mV for each mV of supply. From 1.21 V vs is
+above va, but the starved first stage does not pull o1 down until its tail current reaches 50 to
+90 nA near 1.35 V. A DC sweep of the supply at ss shows no such excursion (Vref 594.5 to 598.9 mV
+from 1.24 to 1.62 V, lower below), so it comes from the first stage's slew at a few tens of
+nanoamperes and not from the loop's DC solution. The 10 ms ramp still shows 74 mV.
+
+The folded amplifier below removed the slew excursion at every corner but tt, where the 1 ms ramp
+still peaked 6.2 mV high at 1.2 V (limit 6 mV). This one is a DC effect. A DC sweep of the supply
+at tt put the peak at 6.5 mV at 1.2 V, with M3 carrying 1.2% more than M1. Below about 1.3 V the
+cascodes leave saturation, and MC1 and MC2, whose drains sit at va (0.686 V) against vref
+(0.600 V) for MC3, hold the drains of M1 and M2 higher than M3's. M1 and M2 lose current first and
+the loop pulls vg down, which M3 follows. Three attempts:
+
+| Attempt | Peak above the final Vref, tt |
+|---|---|
+| Cascode-gate diode XMCB at W = 0.3 and 0.6 um (0.42 um) | 6.9 and 6.5 mV (DC sweep) |
+| Mirror units at W = 20 um (10 um) | 6.9 mV (DC sweep) |
+| MC3 at half width, W = 5 um | 0 at every corner (1 ms ramp), Vref at 1.8 V 0.67 mV lower |
+
+The narrower MC3 needs more Vsg, so it holds d3 up with d1 and d2 and M3 leaves saturation with
+M1 and M2. The half-width MC3 then cut PSRR at 1 kHz at sf from 79 dB to 50 dB, flat from 100 Hz
+to 1 MHz. At sf, -40 C, the cascode gate vc sits at 0.115 V, MN3 is barely saturated and vc moves
+by 27% of the supply ripple against vdd. Every mirror drain moves with it, and M3, with less Vsd
+than M1 and M2, no longer cancels against them. Two sink sizes for MN3 (W = 8, L = 4 and W = 16,
+L = 16) did not help (50.8 and 48.7 dB). MC3 was then sized between the two limits:
+
+| MC3 width (um) | Peak above final Vref, 1 ms ramp, tt | PSRR at 1 kHz, sf |
+|---|---|---|
+| 10 | 6.2 mV | 79 dB |
+| 8 | 3.7 mV | 61 dB |
+| 7 | 2.1 mV | 56 dB |
+| 5 | 0 | 50 dB |
+
+MC3 is 7 um wide. The other corners show no peak at any of these widths. Vref within 0.29 mV of
+its final value is reached above 1.34 V (tt) to 1.57 V (sf) on the 1 ms ramp (schematic).
+
+## Supply rejection above the loop's bandwidth (design review R20, R29)
+
+The landed amplifier held vg to vss above its dominant pole, so rejection fell below 40 dB near
+3.7 kHz and to 21.8 to 25.0 dB near 400 kHz (psrr bench, worst from 10 Hz to 1 MHz), and a
+100 mV supply step with 1 us edges moved Vref by 5.4 to 6.5 mV. The amplifier was redrawn as a
+folded first stage on a PMOS load to vdd, with a PMOS second stage and an NMOS sink. These
+failures came up on the way (schematic, psrr and loop benches):
+
+- The first cut put 1.5 uA in the second stage. Its low gm left the loop at 33 degrees of phase
+  margin at tt and 0 at ff. Raising the stage to 4.5 uA gave 50 to 72 degrees.
+- Worst rejection at sf was 41.6 dB near 100 kHz. The tail had 0.12 V across it at sf, -40 C,
+  where an L = 4 device's output resistance is low. An ideal current source in place of the tail
+  gave 48.7 dB, so the tail was the path. The tail went to L = 8 and the pair to a higher W/L,
+  and the worst rejection at sf rose to 48.8 dB.
+- The op of the supply-step deck at ss stopped converging: gmin and source stepping failed and
+  the op fell back on a transient op that sat 274 mV off, while vs - va still passed the loop
+  check (the transient drifted by 274 mV before the step). The cause was not isolated. With the
+  sizes that were kept, dynamic gmin stepping converges at every corner in the psrr, startup and
+  supply-step decks, and the start-up decks also set nodesets.
+- The systematic offset then still drifted from -35 uV at tt to -350 uV at fs, because the
+  second-stage PMOS (L = 2) and the load (L = 10) had different thresholds, so o1 sat 57 mV above
+  xa. Matching L (W = 36, L = 10) cut it to -130 uV but put 3 pF on o1, and the zero resistor
+  then had to rise to 240 kOhm for 60 degrees at ff, which let vg float above 300 kHz and cut
+  the worst rejection at sf to 42.4 dB.
+- The offset under mismatch was 0.87 mV sigma against 0.49 mV for the landed amplifier (30
+  samples at tt, review_mismatch). A device of the load's size (W = 4, L = 10) has 1.3 mV sigma of
+  Vgs (40 samples), against 0.34 mV for a pair device.
+
+The amplifier that was kept has a 3 uA tail, 2 uA sinks, a strong-inversion load of W = 2,
+L = 20, a short second-stage PMOS near the load's density (o1 within 55 mV of xa), a 2 pF Miller
+capacitor and the 120 kOhm zero resistor. Its offset is 0.5 mV sigma, its systematic offset below
+30 uV at every corner, its phase margin 63 to 80 degrees and its worst rejection 50.1 to 54.5 dB.
+The supply step moves Vref by 0.17 to 0.22 mV.
+
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench), and for the start-up
