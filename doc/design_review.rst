@@ -3,10 +3,12 @@ Design review
 
 The table keeps each fault found in the plan of sibvref, with the fix that the design carries and
 the test or run that covers it. Findings R1 to R10 came from the first review of the plan, S1 to S4
-from a second reading of the plan and the specification, and R11 to R18 from the review of the
-first cut. Rows in CI run on the extracted core at the five corners. Runs marked "outside CI" were
-made with ``make sweeps`` or ``make crossings`` (``signoff sim`` on the schematic), and their
-results are recorded in the last column.
+from a second reading of the plan and the specification, R11 to R18 from the review of the first
+cut, and R19 to R33 from the review of the landed macro (see Review of the landed macro). The
+amplifier was redrawn for R20, so the figures in R1 to R17 describe the amplifier of their time
+unless a row gives a newer run. Rows in CI run on the extracted core at the five corners. Runs
+marked "outside CI" were made with ``make sweeps`` (``signoff sim`` on the schematic) or
+``make crossings`` (on the extracted core), and their results are recorded in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +277,11 @@ integrator would use it, and from a review of the revised plan. Figures marked e
        PMOS second stage with an NMOS sink, and the Miller capacitor (2 pF, 120 kOhm) from vg to
        the first stage's output. vg then follows vdd at every frequency.
      - ``psrr_band`` (worst from 10 Hz to 1 MHz, at least 40 dB) and ``supply_step`` (100 mV with
-       1 us edges, port off, at most 1 mV) at every corner, extracted: see the README. The landed
-       amplifier, put back in a scratch copy, fails both rows at every corner (21.8 to 25.0 dB,
-       5.4 to 6.5 mV). The noise, phase-margin and start-up rows and the R18 runs were repeated.
+       1 us edges, port off, at most 1 mV) at every corner: 45.6 to 50.4 dB and 0.30 to 0.44 mV,
+       extracted. The landed amplifier, put back in a scratch copy, fails both rows at every
+       corner on the schematic (21.8 to 25.0 dB, 5.4 to 6.5 mV). The noise row (at most 128 uV,
+       sf), the phase-margin rows (at least 56.7 degrees, ff), the start-up rows and the R18 runs
+       were repeated.
    * - R21
      - high
      - The startup bench could not see a dead start-up: the 10 us ramp couples enough charge to
@@ -285,19 +289,21 @@ integrator would use it, and from a review of the revised plan. Figures marked e
      - The start-up benches also ramp vdd over 1 ms and dip it to 0.5 V and 1.0 V for 10 us, and
        each run ends with the loop check and Vref against its op. A 10 ms ramp and a 100 us sag
        to 1.3 V run in ``make sweeps``.
-     - ``startup_slow_ramp`` and ``startup_dip`` rows at every corner, extracted. The planted fault
-       ``startup_pullup`` now points at ``startup_slow_ramp`` and fails it at every corner.
+     - ``startup_slow_ramp`` (0 us after the ramp at every corner) and ``startup_dip`` (at most
+       43.8 us, ss) rows, extracted. The planted fault ``startup_pullup`` now points at
+       ``startup_slow_ramp`` and fails it at every corner (300.6 to 301.0 us).
    * - R22
      - medium
      - While vdd rose through 1.2 to 1.4 V, Vref ran up to 114 mV above its final value at ss on a
        1 ms ramp. The cause was the first stage's slew with a starved tail (design notes).
      - The folded amplifier removed the slew excursion. A DC excursion of 6.5 mV at 1.2 V (tt)
        remained, from the cascodes of M1 and M2 leaving saturation before M3's, and MC3 was cut to
-       70% of their width, which trades PSRR at 1 kHz at sf (56 dB on the schematic) against the
-       excursion. The datasheet gives the supply above which Vref is valid.
-     - ``startup_overshoot`` (at most 6 mV on the 1 ms ramp) at every corner, extracted. The 0.5 V
+       60% of their width, which trades PSRR at 1 kHz at sf (54 dB extracted, 79 dB at full width)
+       against the excursion. The datasheet gives the supply above which Vref is valid.
+     - ``startup_overshoot`` (at most 6 mV on the 1 ms ramp) at every corner: 2.58 mV at tt and 0
+       elsewhere, extracted. The 0.5 V
        dip is not bounded: after it Vref runs up to 85 mV high at ff and is back within 1% 20 us
-       after the dip ends (schematic), and the datasheet says so.
+       after the dip ends (92 mV extracted), and the datasheet says so.
    * - R23
      - medium
      - The pair was drawn A B B A with no dummies, the va-side gates 1.035 um from the n-well edge
@@ -306,7 +312,7 @@ integrator would use it, and from a review of the revised plan. Figures marked e
        sits at least 3 um from any n-well edge, at equal distances within its group.
      - ``make layout`` prints each group's centroids and smallest gate-to-well distance: pair,
        mirror units and cascodes 3.000 um, first-stage load 3.290 um, folding cascodes 5.180 um,
-       folding sinks 5.035 um, every group's members on one centroid (MC3, at 70% width, 0.75 um
+       folding sinks 5.035 um, every group's members on one centroid (MC3, at 60% width, 1.0 um
        above the other cascodes). ``signoff run signoff/core.toml``: DRC clean, LVS match.
    * - R24
      - medium
@@ -321,7 +327,7 @@ integrator would use it, and from a review of the revised plan. Figures marked e
      - A capacitor from vg to vdd deepens the rejection valley, because its current and the loop's
        correction are in antiphase.
      - No such capacitor. The amplifier's output is referred to vdd (R20).
-     - ``psrr_band`` at every corner, extracted.
+     - ``psrr_band`` at every corner, extracted (45.6 dB at worst, ff).
 
 Later work
 ----------
@@ -361,12 +367,17 @@ These findings of the same reviews are left to later changes, each with its rule
 Crossings
 ---------
 
-``make crossings`` ran the dc, loop, buffer, port and startup benches once, outside CI, at ss with
-the passives low (1.62 V, -40 C) and at ff with the passives high (1.62 V, 125 C). Every row those
-benches carry was met at both: phase margin 53.1 and 63.1 degrees (54.4 at the trim ends), buffer
-phase margin 80.8 and 85.0 degrees, start-up in 36.3 and 59.3 us, port shift 0.7 to 125 uV,
-tracking within 0.72 mV, and the untrimmed spread 2.6% at 3 sigma. The supply current at ss with
-the passives low is 29.5 uA, which the specification does not bound away from the typical corner.
+``make crossings`` ran the dc, loop, buffer, port, startup, psrr, supply_step and startup_ramp
+benches once, outside CI, at ss with the passives low (1.62 V, -40 C) and at ff with the passives
+high (1.62 V, 125 C), on the extracted core with the folded amplifier. Phase margin is 60.7 and
+66.2 degrees (62.1 at the trim ends), buffer phase margin 80.8 and 85.0 degrees, start-up in 38.4
+and 72.3 us, PSRR at 1 kHz 72.8 and 69.7 dB and at worst 46.1 and 49.4 dB, the supply step 0.37
+and 0.31 mV, port shift up to 125 uV, tracking within 0.66 mV, and the untrimmed spread 3.2% at 3
+sigma. Two rows that the specification sets at tt alone are missed there: the supply current at
+ss with the passives low is 31.0 uA, and the mean of channels 3 and 5 at 27 C is -371 uV in the
+worst of 20 samples at ff with the passives high (12 of the 40 samples of both crossings
+outside 300 uV). The second is
+the reading correction at each corner's process and supply, later work (R31).
 
 Production screen
 -----------------

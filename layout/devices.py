@@ -115,6 +115,28 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def pack_tracks(xs, space):
+    """Packs each net's span over its pin x positions onto the fewest tracks.
+
+    xs holds (net, x) pairs. Spans on one track keep at least space between them. Returns the
+    spans by net, the track of each net and the track count."""
+    spans = {}
+    for net, x in xs:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    track, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if low - end >= space:
+                ends[index] = high
+                track[net] = index
+                break
+        else:
+            track[net] = len(ends)
+            ends.append(high)
+    return spans, track, len(ends)
+
+
 def nm(value):
     return int(round(value * 1000 / GRID)) * GRID
 

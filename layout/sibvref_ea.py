@@ -182,22 +182,8 @@ class Channel:
         self.links.append((net, snap(x), y, via))
 
     def allocate(self):
-        spans = {}
-        for net, x, _, _ in self.links:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        ends = []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            for index, end in enumerate(ends):
-                if low - end >= 2 * TRACK:
-                    ends[index] = high
-                    self.track[net] = index
-                    break
-            else:
-                self.track[net] = len(ends)
-                ends.append(high)
-        self.spans = spans
-        self.count = len(ends)
+        self.spans, self.track, self.count = devices.pack_tracks(
+            [(net, x) for net, x, _, _ in self.links], 2 * TRACK)
         return self.bottom()
 
     def y(self, net):

@@ -116,22 +116,8 @@ class Channel:
         self.pins.append((net, snap(x), y))
 
     def allocate(self):
-        spans = {}
-        for net, x, _ in self.pins:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        ends = []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            for index, end in enumerate(ends):
-                if low - end >= TRACK + PAD:
-                    ends[index] = high
-                    self.track[net] = index
-                    break
-            else:
-                self.track[net] = len(ends)
-                ends.append(high)
-        self.spans = spans
-        return len(ends)
+        self.spans, self.track, count = devices.pack_tracks([(net, x) for net, x, _ in self.pins], TRACK + PAD)
+        return count
 
     def y(self, net):
         return snap(self.base + self.direction * self.track[net] * TRACK)

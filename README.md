@@ -3,7 +3,7 @@
 sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. It gives the ADC a
 0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
 a test port through which the production tester reads the diode, amplifier and output nodes one at
-a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 25 uA with the
+a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 26 uA with the
 port off. A small synthesisable controller, sibvref_tac, opens the test port when the tester sends
 its key. The core (diodes, resistors, mirror and amplifier) is drawn, and every transistor row below
 runs on its extracted netlist. The user guide is the datasheet, `doc/datasheet.md`.
@@ -21,7 +21,7 @@ runs on its extracted netlist. The user guide is the datasheet, `doc/datasheet.m
        │             │ ve2
        │             Q2 (8)
  vss ──┴─────────────┴────────────────────────────────────────
- sibvref_ea: va, vs ──► vg (mirror gate)
+ sibvref_ea (folded, output referred to vdd): va, vs ──► vg (mirror gate)
  test port: va, vs, ve2, vref, vtemp ──► sibvref_tpmux ──► sibvref_tpbuf ──► tp_out
 ```
 
@@ -37,6 +37,12 @@ Each mirror unit has ten resistor units (0.3 V) of source degeneration. It cuts 
 mismatch by about 3.4 without more gate area on vg, which is what keeps the untrimmed spread near 3%
 at 3 sigma.
 
+The amplifier is a folded two-stage design: a pfet_01v8_lvt pair folds into NMOS sinks and
+cascodes onto a PMOS load to vdd, and a PMOS second stage with an NMOS sink drives vg, with the
+Miller capacitor from vg to the first stage's output. Its output is therefore referred to vdd at
+every frequency, so the mirror's source-gate voltage does not carry supply ripple and the supply
+rejection no longer rests on the loop gain alone.
+
 ## Results
 
 Figures from `signoff run signoff/sibvref.toml` at the five sign-off corners. In every transistor
@@ -48,33 +54,38 @@ temperature in its name is run at each corner's process and supply at that tempe
 
 | Row | Limit | tt | ss | ff | fs | sf | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 599.91 | 600.52 | 599.35 | 600.45 | 600.14 | trim | extracted |
-| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.1 | 16.9 | 19.6 | 24.4 | 22.9 | trim | extracted |
-| Temperature error after a two-point fit (C) | at most 3 | 2.21 | 2.23 | 2.17 | 2.09 | 2.06 | trim | extracted |
+| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 600.15 | 599.33 | 599.56 | 599.42 | 600.31 | trim | extracted |
+| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.7 | 22.2 | 19.4 | 23.9 | 24.1 | trim | extracted |
+| Temperature error after a two-point fit (C) | at most 3 | 2.12 | 2.19 | 2.10 | 2.26 | 2.02 | trim | extracted |
 | Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | trim | extracted |
-| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 108 | 96 | 125 | 107 | 131 | noise | extracted |
-| PSRR at 1 kHz (dB) | at least 45 | 50.4 | 49.1 | 51.5 | 47.2 | 49.3 | psrr | extracted |
-| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 91 | 114 | 97 | port | extracted |
-| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.82 | 0.24 | port | extracted |
-| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.034 | 0.031 | 0.042 | port | extracted |
-| Supply current, port off (uA) | at most 30 | 24.9 | | | | | startup | extracted |
-| Reference loop phase margin (deg) | at least 45 | 58.4 | 61.9 | 54.3 | 61.9 | 55.9 | loop | extracted |
-| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 63.0 | | | | loop | extracted |
-| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 84.9 | 81.5 | 86.9 | 80.0 | buffer | extracted |
-| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 45.5 | 55.3 | 36.5 | 58.1 | 37.0 | startup | extracted |
-| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.8 | | | | | dc | extracted |
-| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -240 | | | | | port | extracted |
+| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 101 | 94 | 111 | 96 | 128 | noise | extracted |
+| PSRR at 1 kHz (dB) | at least 45 | 74.6 | 70.5 | 75.0 | 66.8 | 53.9 | psrr | extracted |
+| Worst PSRR from 10 Hz to 1 MHz (dB) | at least 40 | 48.2 | 50.4 | 45.6 | 49.4 | 45.8 | psrr | extracted |
+| Vref excursion for a 100 mV supply step, 1 us edges (mV) | at most 1 | 0.35 | 0.30 | 0.42 | 0.32 | 0.44 | supply_step | extracted |
+| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 90 | 114 | 97 | port | extracted |
+| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
+| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
+| Supply current, port off (uA) | at most 30 | 26.0 | | | | | startup | extracted |
+| Reference loop phase margin (deg) | at least 45 | 64.7 | 72.1 | 56.7 | 64.5 | 62.7 | loop | extracted |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 73.1 | | | | loop | extracted |
+| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 85.0 | 81.6 | 87.0 | 80.0 | buffer | extracted |
+| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 51.0 | 57.9 | 44.1 | 65.5 | 40.4 | startup | extracted |
+| Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
+| Vref above its final value during a 1 ms ramp (mV) | at most 6 | 2.58 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
+| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 35.6 | 43.8 | 19.6 | 35.3 | 28.0 | startup_dip | extracted |
+| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.5 | | | | | dc | extracted |
+| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -197 | | | | | port | extracted |
 | tp_out against Vref after unlock through sibvref_tac (mV) | at most 3 | 0.059 | | | | | system | extracted, RTL |
 | tp_out after a wrong key (mV) | at most 1 | 0.001 | | | | | system | extracted, RTL |
-| Model against the macro, -40 to 125 C (uV) | at most 1500 | 27 | | | | | model | model, extracted |
-| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 66 | | | | | model | model |
+| Model against the macro, -40 to 125 C (uV) | at most 1500 | 114 | | | | | model | model, extracted |
+| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 65 | | | | | model | model |
 | Controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | logic | RTL |
 | Controller setup and hold slack, 50 MHz, 5% derate (ns) | at least 0 | 13.0, 0.24 | | | | | flow | routed |
 | Controller routing, DRC and antenna violations | 0 | 0 | | | | | flow | routed |
 
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match of 259 devices and 27 ports, and Vref of the core alone at
-code 7 within 594 to 606 mV at the five corners (596.4 mV at worst). Its layout is pictured in
+KLayout deck and in Magic, an LVS match of 276 devices and 27 ports, and Vref of the core alone at
+code 7 within 594 to 606 mV at the five corners (596.7 mV at worst). Its layout is pictured in
 `doc/layout.png`. Each run also plants a fault in a copy of the project and sees it caught: the
 amplifier's inputs swapped in the layout script fail LVS.
 
@@ -82,9 +93,10 @@ The model rows compare `sibvref/model.py`, built from block testbenches, with th
 controller rows come from Icarus (`rtl/sibvref_tac.sv` and its testbenches), from one run of the
 controller through ngspice's d_cosim on the transistor macro, and from the kit's OpenROAD flow
 (`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
-start-up detector's pull-up on the wrong net (the slow-ramp start-up row fails at every corner), an inverted trim3 in the tap decoder (the macro then sits 16.6 mV
-from the model) and the controller's key compared on 15 bits. The one open item is listed in
-`signoff/pending`: 2.4% of parts lie outside the trim reach in the production screen.
+start-up detector's pull-up on the wrong net (the start-up from a 1 ms ramp then fails at every
+corner), an inverted trim3 in the tap decoder (the macro then sits 16.7 mV from the model) and the
+controller's key compared on 15 bits. The one open item is listed in `signoff/pending`: 2.3% of
+parts lie outside the trim reach in the production screen.
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, characteristics with plots, the trim
 procedure, the test-port protocol, the model and the layout.

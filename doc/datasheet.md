@@ -1,7 +1,7 @@
 # sibvref datasheet
 
 sibvref is a 0.600 V bandgap reference for the ADC of a SKY130 microcontroller. It runs from the
-logic supply (1.62 to 1.98 V) over -40 to 125 C and draws 25 uA. Besides Vref it gives the ADC a
+logic supply (1.62 to 1.98 V) over -40 to 125 C and draws 26 uA. Besides Vref it gives the ADC a
 temperature voltage (the VBE of a unit pnp) and has a test port, through which the production
 tester reads the diode, amplifier and output nodes one at a time. The test port is opened by a
 small controller, sibvref_tac, which sits in the microcontroller's logic and takes a serial unlock
@@ -46,9 +46,10 @@ PTAT term alone. Trimming to 600.0 mV at 27 C therefore also cancels the first-o
 | tp_out | output | buffered channel, high impedance while tp_en is low |
 
 The SPICE port order is `sibvref vdd vss vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1
-tp_sel2 tp_out`. Load vref with no more than the ADC's reference input (2 pF and its sampling
-charge) and vtemp with the ADC's 2 pF sampling capacitor. The test port drives the tester's
-100 kOhm and 10 pF.
+tp_sel2 tp_out`. vref is for high-impedance inputs only, such as a comparator or a buffer's gate,
+with at most 2 pF of static capacitance. It must not feed a sampling capacitor or the ADC's
+reference input, which needs a reference buffer (see Loading vref and vtemp). vtemp may be sampled
+by the ADC's 2 pF capacitor. The test port drives the tester's 100 kOhm and 10 pF.
 
 | tp_sel | Node on tp_out |
 |---|---|
@@ -72,26 +73,31 @@ signoff/sibvref.toml`.
 
 | Parameter | Limit | tt | ss | ff | fs | sf | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Vref after trim at 27 C (mV) | 598.5 to 601.5 | 599.91 | 600.52 | 599.35 | 600.45 | 600.14 | trim | extracted |
-| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.1 | 16.9 | 19.6 | 24.4 | 22.9 | trim | extracted |
-| Temperature error after a two-point fit (C) | at most 3 | 2.21 | 2.23 | 2.17 | 2.09 | 2.06 | trim | extracted |
+| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 600.15 | 599.33 | 599.56 | 599.42 | 600.31 | trim | extracted |
+| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.7 | 22.2 | 19.4 | 23.9 | 24.1 | trim | extracted |
+| Temperature error after a two-point fit (C) | at most 3 | 2.12 | 2.19 | 2.10 | 2.26 | 2.02 | trim | extracted |
 | Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | trim | extracted |
-| Noise, 10 Hz to 100 kHz (uV rms) | at most 150 | 108 | 96 | 125 | 107 | 131 | noise | extracted |
-| PSRR at 1 kHz (dB) | at least 45 | 50.4 | 49.1 | 51.5 | 47.2 | 49.3 | psrr | extracted |
-| Supply current, port off (uA) | at most 30 | 24.9 | | | | | startup | extracted |
-| Start-up from a 10 us ramp, to within 1% (us) | at most 200 | 45.5 | 55.3 | 36.5 | 58.1 | 37.0 | startup | extracted |
-| Reference loop phase margin (deg) | at least 45 | 58.4 | 61.9 | 54.3 | 61.9 | 55.9 | loop | extracted |
-| Loop phase margin at codes 0 and 15 (deg) | at least 45 | | 63.0 | | | | loop | extracted |
-| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 91 | 114 | 97 | port | extracted |
-| Port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.82 | 0.24 | port | extracted |
-| Port output while off, -40 and 125 C (mV) | at most 1 | 0.035 | 0.034 | 0.034 | 0.031 | 0.042 | port | extracted |
-| Buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 84.9 | 81.5 | 86.9 | 80.0 | buffer | extracted |
-| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -240 | | | | | port | extracted |
+| Noise, 10 Hz to 100 kHz (uV rms) | at most 150 | 101 | 94 | 111 | 96 | 128 | noise | extracted |
+| PSRR at 1 kHz (dB) | at least 45 | 74.6 | 70.5 | 75.0 | 66.8 | 53.9 | psrr | extracted |
+| Worst PSRR from 10 Hz to 1 MHz (dB) | at least 40 | 48.2 | 50.4 | 45.6 | 49.4 | 45.8 | psrr | extracted |
+| Vref excursion for a 100 mV supply step, 1 us edges (mV) | at most 1 | 0.35 | 0.30 | 0.42 | 0.32 | 0.44 | supply_step | extracted |
+| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 90 | 114 | 97 | port | extracted |
+| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
+| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
+| Supply current, port off (uA) | at most 30 | 26.0 | | | | | startup | extracted |
+| Reference loop phase margin (deg) | at least 45 | 64.7 | 72.1 | 56.7 | 64.5 | 62.7 | loop | extracted |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 73.1 | | | | loop | extracted |
+| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 85.0 | 81.6 | 87.0 | 80.0 | buffer | extracted |
+| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 51.0 | 57.9 | 44.1 | 65.5 | 40.4 | startup | extracted |
+| Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
+| Vref above its final value during a 1 ms ramp (mV) | at most 6 | 2.58 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
+| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 35.6 | 43.8 | 19.6 | 35.3 | 28.0 | startup_dip | extracted |
+| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.5 | | | | | dc | extracted |
+| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -197 | | | | | port | extracted |
 | tp_out against Vref after unlock through sibvref_tac (mV) | at most 3 | 0.059 | | | | | system | extracted, RTL |
 | tp_out after a wrong key (mV) | at most 1 | 0.001 | | | | | system | extracted, RTL |
-| Model against the macro, -40 to 125 C (uV) | at most 1500 | 27 | | | | | model | model, extracted |
-| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.8 | | | | | dc | extracted |
-| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 66 | | | | | model | model |
+| Model against the macro, -40 to 125 C (uV) | at most 1500 | 114 | | | | | model | model, extracted |
+| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 65 | | | | | model | model |
 
 The controller passes its Icarus testbench with no failure and no unknown output after reset. Routed
 on sky130hd at 50 MHz with a 5% derate, its worst setup slack is 13.0 ns and its worst hold slack
@@ -113,16 +119,87 @@ or at 1.62 V, so these two corners stand in for the macro's range.
 ## Operation
 
 Vref starts without help. A start-up circuit pulls the mirror gate low until the branch current
-passes about three quarters of nominal, and Vref is within 1% of its final value 60 us after a
-10 us supply ramp at the slowest corner. Vref has a source impedance of about 210 kOhm and 40 pF of its own, so
-its output pole sits near 18 kHz (41 pF with the load, measured by the model bench) and filters
-the loop's noise. You must not load vref with a
-resistive path to ground. 1 nA drawn from vref moves it by 0.2 mV.
+passes about three quarters of nominal. Vref has a source impedance of about 210 kOhm and 40 pF of
+its own, so its output pole sits near 18 kHz (41 pF with the load, measured by the model bench)
+and filters the loop's noise. You must not load vref with a resistive path to ground. 1 nA drawn
+from vref moves it by 0.2 mV.
 
 The temperature voltage vtemp falls by about 1.9 mV/C, from 826 mV at -40 C to 519 mV at 125 C
-(trim bench at tt, extracted core). Digitise it against 2 Vref and calibrate it at two temperatures, -40 and 125 C in
-production or any two points in use. The remaining error of
-the fitted line is at most 2.3 C at every corner (trim bench).
+(trim bench at tt, extracted core). Digitise it against 2 Vref and calibrate it at two
+temperatures, -40 and 125 C in production or any two points in use. The remaining error of the
+fitted line is at most 2.3 C at every corner (trim bench).
+
+### Power-up and brown-out
+
+After a 10 us supply ramp, Vref is within 1%, 0.29 mV (1 LSB of 12 bits at 1.2 V) and 0.1 mV of
+its final value at these times (startup bench, extracted core):
+
+| Settled within | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| 1% (us) | 51.0 | 57.9 | 44.1 | 65.5 | 40.4 |
+| 0.29 mV (us) | 77.2 | 89.7 | 65.7 | 100.7 | 59.8 |
+| 0.1 mV (us) | 86.4 | 100.9 | 73.3 | 113.1 | 66.6 |
+
+On a slow supply ramp Vref follows the supply below about 1.3 V and then approaches its final
+value. It is within 0.29 mV of its final value above the supply in the table, and it never rises
+more than 2.6 mV above it. Below that supply you must not use Vref as a reference, for example
+for a brown-out comparator.
+
+| Supply above which Vref is within 0.29 mV | tt | ss | ff | fs | sf | Bench |
+|---|---|---|---|---|---|---|
+| 1 ms ramp (V) | 1.33 | 1.51 | 1.51 | 1.47 | 1.57 | startup_ramp, extracted |
+| 10 ms ramp (V) | 1.26 | 1.47 | 1.46 | 1.42 | 1.56 | review_slow_ramp, schematic |
+
+A dip of the supply to 0.5 V or 1.0 V for 10 us is followed by Vref within 1% in at most 44 us
+after the supply returns (startup_dip, extracted). After the 0.5 V dip at ff, Vref first runs up
+to 92 mV above its final value while the loop recovers. At the other corners and dips the
+overshoot is below 1.5 mV. A 100 us sag to 1.3 V overshoots by
+12 mV at ss and below 0.6 mV elsewhere (review_sag, schematic).
+
+### Supply rejection
+
+The amplifier's output is referred to vdd, so the supply does not reach the mirror's gate-source
+voltage, and the rejection stays above 45 dB from 10 Hz to 1 MHz (psrr bench, extracted core).
+
+| PSRR (dB) | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| 1 kHz | 74.6 | 70.5 | 75.0 | 66.8 | 53.9 |
+| 10 kHz | 56.0 | 56.3 | 56.0 | 55.5 | 52.8 |
+| 100 kHz | 49.1 | 50.7 | 47.8 | 50.0 | 49.0 |
+| 1 MHz | 58.3 | 58.2 | 57.8 | 62.1 | 49.3 |
+| Worst, 10 Hz to 1 MHz | 48.2 | 50.4 | 45.6 | 49.4 | 45.8 |
+
+A 100 mV supply step with 1 us edges moves Vref by at most 0.44 mV (supply_step bench, extracted
+core, 0.30 to 0.44 mV over the corners).
+
+### Loading vref and vtemp
+
+vref is meant for high-impedance inputs. A sampling capacitor takes its charge from Cout and
+Rref cannot replace it quickly. A 2 pF MIM capacitor, reset to 0 V and connected through a kit
+transmission gate for 0.5 us, takes Vref down by these amounts (review_adc_vref, schematic):
+
+| vref under a 2 pF sample | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| Droop at the first sample (mV) | 28.2 | 28.4 | 27.8 | 28.4 | 27.8 |
+| Droop after ten samples at 1 MS/s (mV) | 151 | 162 | 138 | 167 | 132 |
+| Droop at a steady 1 MS/s (mV) | 189 | 214 | 164 | 227 | 153 |
+| Recovery to 0.1 mV after one sample (us) | 48.7 | 59.1 | 39.8 | 65.4 | 36.0 |
+
+The ADC therefore needs a reference buffer between vref and its capacitor array.
+
+vtemp is the emitter of a diode biased with the branch current, and the ADC may sample it. A 1 pF
+capacitor reset to 0 V and connected for 0.5 us through the same switch is back within 0.29 mV of
+vtemp 0.51 to 0.55 us after the switch closes (review_adc_vtemp, schematic). At ss the sample
+is still 0.28 mV low when the switch opens at 0.5 us, and 0.2 mV low at fs, so allow a longer
+connection (0.6 us) at 12 bits.
+
+### Turning the test port on
+
+When tp_en rises with channel 3 selected, Vref moves up by 3.4 to 4.4 mV at tt, ss and sf and
+down by 1.1 to 1.5 mV at ff and fs, and is back within 0.1 mV 10 to 38 us later (review_port_turn_on,
+schematic). With the port on at 125 C, Vref sits up to 120 uV lower because the port draws
+leakage through Rref (port bench). Wait at least 50 us after the port turns on before you read
+channel 3 or 5.
 
 ## Trim
 
@@ -133,7 +210,8 @@ of the test port has an input offset of about 3 mV sigma (3.5 mV on channel 3 in
 bench's 20 mismatch samples at 27 C, 2.5 mV in the screen's buffer testbench of 30 samples), so a
 reading on channel 3 alone is not good enough. Channel 5 selects vref with the buffer's input pair and load swapped, so its offset
 changes sign, and the mean of the two readings keeps only the buffer's systematic error. That
-error was at most 240 uV in 20 mismatch samples at 27 C, and the model's screen includes it.
+error was at most 197 uV in 20 mismatch samples at 27 C (port bench, tt), and the model's screen
+includes it.
 
 A procedure that works:
 
@@ -147,24 +225,27 @@ A procedure that works:
 5. Take the mean of the two readings of each code, pick the code, and store it.
 6. Send 8'h00 to turn the port off, or reset the controller.
 
-A step is about 1.62 mV (trim bench). Before trim, Vref at code 7 spreads by about 4.8 mV
-(1 sigma of the model's 1000 parts, 4.75 mV, and of the trim bench's 30 samples on the schematic,
-4.8 mV), and the codes reach 10.2 mV below and 12.5 mV above the mean. The production screen, run through the
-model over 2000 parts at tt, gives these yields:
+A step is about 1.62 mV (trim bench). Before trim, Vref at code 7 spreads by 5.6 mV (1 sigma of
+the trim bench's 30 samples on the schematic at tt), and the codes reach about 10 mV below and
+13 mV above code 7. In those 30 samples, 26 meet 60 ppm/C after trim and the four that miss sit at
+codes 12 to 15 (doc/design_review.rst). The production screen, run through the model over 2000
+parts at tt (`make screen`), gives these yields:
 
 | Screen result | Share of parts |
 |---|---|
-| Trimmed Vref inside 598.5 to 601.5 mV | 98.8% |
-| TC after trim at most 60 ppm/C | 96.3% |
+| Trimmed Vref inside 598.5 to 601.5 mV | 99.0% |
+| TC after trim at most 60 ppm/C | 96.8% |
 | Temperature error at most 3 C | 100.0% |
-| All three | 96.2% |
-| Outside the trim reach | 2.4% |
+| All three | 96.6% |
+| Outside the trim reach | 2.3% |
 | Code differs from the one an ideal reading would pick | 5.6% |
 
 ![Screen through the model](plots/screen.png)
 
-Most of the yield loss comes from the parts outside the reach. The reach covers 2.1 sigma below
-the mean and 2.6 sigma above it, which falls short of the design target of 3 sigma on each side.
+Most of the yield loss comes from the parts outside the reach, which covers about 2 sigma of the
+untrimmed spread on each side, short of the design target of 3 sigma. The model draws each
+diode's mismatch as a 27 C shift scaled by absolute temperature, so its TC yield is an estimate
+that the transistor runs above do not confirm.
 
 ## Test port and controller
 
@@ -214,24 +295,31 @@ The model bench runs everything and compares the model with the whole macro:
 signoff sim signoff/sibvref.toml model --corner tt
 ```
 
-It prints the worst difference from -40 to 125 C (27 uV at tt on the extracted core), the model's
-noise from the blocks' noise densities (104 uV rms at tt, against 108 uV from `.noise` of the
+It prints the worst difference from -40 to 125 C (114 uV at tt on the extracted core), the model's
+noise from the blocks' noise densities (97 uV rms at tt, against 101 uV from `.noise` of the
 macro), and the TC after trim over 1000 parts drawn from the blocks' mismatch. The noise shares at
-tt are 70 uV from the amplifier, 56 uV from Q1, 40 uV from Q2, 21 uV from the PTAT resistor and
-below 20 uV from each other source. `make screen` runs the production procedure above over 2000
+tt are 59 uV from the amplifier, 56 uV from Q1, 40 uV from Q2, 21 uV from the resistors and below
+20 uV from each other source. `make screen` runs the production procedure above over 2000
 parts.
 
 ![Model against the macro](plots/model.png)
 
 ## Layout
 
-The core (diodes, resistors, mirror and amplifier) is drawn as one cell, sibvref_core, 516 by
-126 um. It has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in
-LVS (259 devices, 27 ports). The pnp is the kit's fixed device, placed by reference. Q1 sits in
+The core (diodes, resistors, mirror and amplifier) is drawn as one cell, sibvref_core, 618 by
+127 um. It has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in
+LVS (276 devices, 27 ports). The pnp is the kit's fixed device, placed by reference. Q1 sits in
 the middle of a 5 by 5 array with the eight Q2 units around it and Q3 and dummies in the ring.
-The resistors are one array of 0.69 by 20 um units with dummies at the ends, and the mirror units
-and the amplifier's pair are common-centroid. The output capacitor, the start-up, the tap selector
-and the test port are not drawn yet.
+
+The resistors are one array of 0.69 by 20 um units in three rows, with two dummy columns at each
+end of every row. R2A and R2B alternate in the outer rows, R_low sits in the middle row, and Rref
+is spread through all three, so that all four share one centroid. The mirror units and their
+cascodes are common-centroid rows with dummies at the ends. In the amplifier, the input pair, the
+load, the folding cascodes and the folding sinks are each drawn D A B B A D with dummy fingers.
+Every gate of a matched group sits at least 3 um from any n-well edge, at the same distance for
+every member of its group, because the kit's models carry no well-proximity terms. `make layout`
+prints each group's centroids and its smallest gate-to-well distance. The output capacitor, the
+start-up, the tap selector and the test port are not drawn yet.
 
 ![Layout of sibvref_core](layout.png)
 

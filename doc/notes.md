@@ -280,11 +280,13 @@ L = 16) did not help (50.8 and 48.7 dB). MC3 was then sized between the two limi
 |---|---|---|
 | 10 | 6.2 mV | 79 dB |
 | 8 | 3.7 mV | 61 dB |
-| 7 | 2.1 mV | 56 dB |
-| 5 | 0 | 50 dB |
+| 7 | 2.1 mV (4.6 mV extracted) | 56 dB (58.5 dB extracted) |
+| 6 | 0.7 mV (2.6 mV extracted) | 53 dB (54 dB extracted) |
+| 5 | 0 (0.3 mV extracted) | 50 dB (50 dB extracted) |
 
-MC3 is 7 um wide. The other corners show no peak at any of these widths. Vref within 0.29 mV of
-its final value is reached above 1.34 V (tt) to 1.57 V (sf) on the 1 ms ramp (schematic).
+The figures are on the schematic unless marked. The extracted core peaks higher than the
+schematic, so MC3 is 6 um wide, which leaves margin on both rows. The other corners show no peak
+at any of these widths.
 
 ## Supply rejection above the loop's bandwidth (design review R20, R29)
 
@@ -320,8 +322,22 @@ capacitor and the 120 kOhm zero resistor. Its offset is 0.5 mV sigma, its system
 30 uV at every corner, its phase margin 63 to 80 degrees and its worst rejection 50.1 to 54.5 dB.
 The supply step moves Vref by 0.17 to 0.22 mV.
 
+## Loop gain below the start-up's release point (design review R18)
+
+The review asks for the loop's phase margin from half to twice the nominal branch current. Below
+about 0.85 times the start-up holds vg, so review_loop_current cannot reach half the current with
+the start-up in place. A version of the bench opened the start-up after the nominal op and walked
+the offset source in small steps, each op starting from the last (fs, schematic). With 5 mV
+steps the first step fell to 7% of nominal with vs - va at 4 mV, and with 2 mV steps the walk had
+fallen to 6% by 10 mV. The ops' gmin and source stepping failed and their transient fallback
+settled near the zero-current point, which is a solution once the start-up is open. The bench was put back to its landed form, with the start-up in place, from 0.85 to about 2
+times the current (doc/design_review.rst, R18).
+
 ## Runs not made yet
 
-Mismatch has been run at tt (dc, trim, port and the review_mismatch bench), and for the start-up
-at ss, fs and sf. It has not been run on the trim bench at the other corners. The crossings of the
-passives against the transistors were run once by ``make crossings`` (doc/design_review.rst).
+Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
+and 125 C), and for the start-up at ss, fs and sf. It has not been run on the trim bench at the
+other corners, nor on the new supply-step, ramp and dip benches. The crossings of the passives
+against the transistors were run once by ``make crossings`` (doc/design_review.rst). The
+production screen was run again with the folded amplifier (2.3% outside the reach), but its model
+still draws the diodes' mismatch as a 27 C shift.
