@@ -31,7 +31,7 @@ marked "outside CI" were made with ``make sweeps`` (``signoff sim`` on the schem
        worst (-40 C) and the start-up holds to 88% at ss, -40 C, so the margin is at least 36.8%
        of nominal, and it pulls under 0.06 nA at nominal. Outside CI, ``startup`` with 30 mismatch
        samples at ss, fs and sf on the schematic with the folded amplifier: every sample settles,
-       within 58.8, 69.0 and 41.1 us.
+       within 58.8, 69.0 and 41.3 us.
    * - R2
      - high
      - The noise budget took the amplifier's noise gain as m and counted M3 alone, so its own
@@ -291,7 +291,9 @@ integrator would use it, and from a review of the revised plan. Figures marked e
        to 1.3 V run in ``make sweeps``.
      - ``startup_slow_ramp`` (0 us after the ramp at every corner) and ``startup_dip`` (at most
        43.8 us, ss) rows, extracted. The planted fault ``startup_pullup`` now points at
-       ``startup_slow_ramp`` and fails it at every corner (300.6 to 301.0 us).
+       ``startup_slow_ramp`` and fails it at every corner (300.6 to 301.0 us). Applied to a
+       scratch copy, the same fault also fails ``startup_dip`` at both levels at every corner
+       (300.1 to 300.3 us, schematic).
    * - R22
      - medium
      - While vdd rose through 1.2 to 1.4 V, Vref ran up to 114 mV above its final value at ss on a
@@ -301,7 +303,9 @@ integrator would use it, and from a review of the revised plan. Figures marked e
        60% of their width, which trades PSRR at 1 kHz at sf (54 dB extracted, 79 dB at full width)
        against the excursion. The datasheet gives the supply above which Vref is valid.
      - ``startup_overshoot`` (at most 6 mV on the 1 ms ramp) at every corner: 2.58 mV at tt and 0
-       elsewhere, extracted. The 0.5 V
+       elsewhere, extracted. With the landed amplifier the row read 49.1, 122.2, 0.8, 1.0 and
+       57.6 mV at tt, ss, ff, fs and sf (schematic), so it fails only at the cold corners and tt,
+       where the excursion occurs. The 0.5 V
        dip is not bounded: after it Vref runs up to 85 mV high at ff and is back within 1% 20 us
        after the dip ends (92 mV extracted), and the datasheet says so.
    * - R23
