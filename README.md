@@ -166,9 +166,10 @@ tp_sel2 tp_out`.
 
 Trim is set once at 27 C to bring Vref to 0.600 V, and each step moves only the PTAT term, so the
 trim also cancels the first-order slope. A step is about 1.6 mV at every corner and the 16 codes
-span about 24 mV. The nominal part picks code 7 (code 8 at sf), so code 7 is the default before
-trim, and the reach about it is -11.3 and +12.9 mV. Before trim, Vref at code 7 spreads by 4.8 mV
-(1 sigma, the trim bench with 30 samples at tt on the schematic, from `make sweeps`).
+span about 23 mV. The nominal part picks code 7 at tt (6 to 8 over the corners, extracted), so code
+7 is the default before trim, and the reach about it is about -10 and +13 mV (trim bench at tt).
+Before trim, Vref at code 7 spreads by 5.6 mV (1 sigma, the trim bench with 30 samples at tt on the
+schematic, from `make sweeps`).
 
 The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 `sibvref.measure.pick_code` (the same function that the production screen uses), and sweeps
@@ -179,7 +180,7 @@ fails from a 10 us supply ramp, and the plain decks stop with an error.
 The buffer has an input offset of about 3 mV sigma (3.5 mV on channel 3 in the port bench's 20
 mismatch samples at 27 C). To read Vref through the port without it, read
 codes 3 and 5 and take the mean: code 5 swaps the buffer's input pair and load, so the offset
-changes sign. The mean keeps the buffer's systematic error, at most 240 uV in 20 mismatch samples
+changes sign. The mean keeps the buffer's systematic error, at most 197 uV in 20 mismatch samples
 at 27 C (row `port_mean_error`). The datasheet gives the whole production procedure and the
 screen's yields.
 

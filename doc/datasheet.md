@@ -153,8 +153,8 @@ for a brown-out comparator.
 A dip of the supply to 0.5 V or 1.0 V for 10 us is followed by Vref within 1% in at most 44 us
 after the supply returns (startup_dip, extracted). After the 0.5 V dip at ff, Vref first runs up
 to 92 mV above its final value while the loop recovers. At the other corners and dips the
-overshoot is below 1.5 mV. A 100 us sag to 1.3 V overshoots by
-12 mV at ss and below 0.6 mV elsewhere (review_sag, schematic).
+overshoot is below 1.5 mV. A 100 us sag to 1.3 V overshoots by 12 mV at ss and by less than
+0.6 mV elsewhere (review_sag, schematic).
 
 ### Supply rejection
 
