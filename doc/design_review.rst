@@ -7,8 +7,9 @@ from a second reading of the plan and the specification, R11 to R18 from the rev
 cut, and R19 to R33 from the review of the landed macro (see Review of the landed macro). The
 amplifier was redrawn for R20, so the figures in R1 to R17 describe the amplifier of their time
 unless a row gives a newer run. Rows in CI run on the extracted core at the five corners. Runs
-marked "outside CI" were made with ``make sweeps`` (``signoff sim`` on the schematic) or
-``make crossings`` (on the extracted core), and their results are recorded in the last column.
+marked "outside CI" were made with ``make sweeps`` (``signoff sim`` on the schematic, its
+mismatch runs on the extracted core) or ``make crossings`` (on the extracted core), and their
+results are recorded in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,8 @@ marked "outside CI" were made with ``make sweeps`` (``signoff sim`` on the schem
        -40, 27 and 125 C: the amplifier stops pushing the current up below 51% of nominal at
        worst (-40 C) and the start-up holds to 88% at ss, -40 C, so the margin is at least 36.8%
        of nominal, and it pulls under 0.06 nA at nominal. Outside CI, ``startup`` with 30 mismatch
-       samples at ss, fs and sf on the schematic with the folded amplifier: every sample settles,
-       within 58.8, 69.0 and 41.3 us.
+       samples at ss, fs and sf on the extracted core with the folded amplifier: every sample
+       settles, within 59.5, 71.2 and 41.9 us.
    * - R2
      - high
      - The noise budget took the amplifier's noise gain as m and counted M3 alone, so its own
@@ -424,15 +425,17 @@ each side, so the share outside it stays open in signoff/pending.
 Trim under mismatch
 -------------------
 
-``signoff sim signoff/sibvref.toml trim --corner tt --schematic --samples 30`` (``make sweeps``,
-outside CI) gave these samples with the folded amplifier. Vref at code 7 is the reading before
-trim. 26 of the 30 meet 60 ppm/C, and the four that miss sit at codes 12 to 15, where trim turns a
-non-PTAT error into slope. The landed amplifier met 60 ppm/C in all 30 (worst 56.5 ppm/C) with
-other draws. Its offset had the same 0.5 mV sigma, but the folded amplifier's offset now drifts by
-88 uV sigma from -40 to 125 C against 6 uV before (``review_mismatch`` at -40 and 125 C, 30
-samples). The load and sinks run in strong inversion and the pair in weak inversion, so their
-shares of the offset scale differently with temperature, but no run has isolated the drift's
-source. The yield after trim is later work (R27, R30).
+``signoff sim signoff/sibvref.toml trim --corner tt --samples 30`` (``make sweeps``, outside CI)
+gave these samples on the extracted core with the folded amplifier. Vref at code 7 is the reading
+before trim, and it spreads by 5.0 mV (1 sigma). Every sample trims into 598.5 to 601.5 mV and
+meets 3 C, and 28 of the 30 meet 60 ppm/C. The two that miss sit at the ends of the reach, codes
+0 and 15 (61.9 and 79.8 ppm/C), where trim turns a non-PTAT error into slope. The same run on the
+schematic, whose mismatch draws differ, gave 26 of 30 (worst 87.5 ppm/C). The amplifier's offset
+has the same 0.5 mV sigma as the landed amplifier's, but it now drifts by 88 uV sigma from -40 to
+125 C against 6 uV before (``review_mismatch`` at -40 and 125 C, 30 samples on the schematic,
+since that bench reads devices by name). The load and sinks run in strong inversion and the pair
+in weak inversion, so their shares of the offset scale differently with temperature, but no run
+has isolated the drift's source. The yield after trim is later work (R27, R30).
 
 .. list-table::
    :header-rows: 1
@@ -444,182 +447,182 @@ source. The yield after trim is later work (R27, R30).
      - Box TC (ppm/C)
      - Temperature error (C)
    * - 1
-     - 602.18
-     - 6
-     - 600.65
-     - 18.0
-     - 2.19
+     - 610.04
+     - 0
+     - 599.61
+     - 61.9
+     - 2.55
    * - 2
-     - 602.43
+     - 603.24
      - 5
-     - 599.44
-     - 38.9
-     - 2.26
+     - 600.26
+     - 27.8
+     - 2.30
    * - 3
-     - 604.34
-     - 4
-     - 599.89
-     - 38.7
-     - 2.34
+     - 601.82
+     - 6
+     - 600.33
+     - 22.6
+     - 2.24
    * - 4
-     - 600.32
-     - 7
-     - 600.32
-     - 26.4
-     - 2.07
-   * - 5
-     - 600.08
-     - 7
-     - 600.08
-     - 28.9
-     - 1.93
-   * - 6
-     - 590.31
-     - 13
-     - 599.31
-     - 81.2
-     - 1.36
-   * - 7
-     - 599.48
-     - 7
-     - 599.48
-     - 24.6
-     - 2.04
-   * - 8
-     - 597.33
-     - 9
-     - 600.35
-     - 28.8
-     - 2.01
-   * - 9
-     - 599.10
-     - 8
-     - 600.62
-     - 22.3
-     - 2.01
-   * - 10
-     - 604.82
+     - 603.98
      - 4
-     - 600.34
-     - 25.1
-     - 2.19
-   * - 11
-     - 591.80
-     - 12
-     - 599.37
-     - 71.4
-     - 1.57
-   * - 12
-     - 602.97
-     - 5
-     - 599.98
-     - 19.7
-     - 2.12
-   * - 13
-     - 593.89
-     - 11
-     - 599.99
-     - 35.8
-     - 1.77
-   * - 14
-     - 607.31
-     - 2
-     - 599.87
-     - 52.6
-     - 2.45
-   * - 15
-     - 608.30
-     - 1
-     - 599.43
-     - 49.8
-     - 2.39
-   * - 16
-     - 601.51
-     - 6
-     - 600.02
-     - 36.0
+     - 599.54
+     - 35.3
      - 2.25
-   * - 17
-     - 608.11
-     - 1
-     - 599.31
-     - 55.5
-     - 2.49
-   * - 18
-     - 594.49
-     - 11
-     - 600.59
-     - 44.4
-     - 1.81
-   * - 19
-     - 595.00
-     - 10
-     - 599.51
-     - 28.2
-     - 1.98
-   * - 20
-     - 596.73
+   * - 5
+     - 597.05
      - 9
-     - 599.75
-     - 23.7
-     - 2.01
-   * - 21
-     - 595.41
-     - 10
-     - 599.97
-     - 49.7
-     - 1.63
-   * - 22
-     - 600.33
-     - 7
-     - 600.33
-     - 25.1
-     - 1.98
-   * - 23
-     - 599.70
-     - 7
-     - 599.70
-     - 20.3
-     - 2.18
-   * - 24
-     - 588.58
-     - 14
-     - 599.35
-     - 87.5
-     - 1.42
-   * - 25
-     - 600.88
-     - 6
-     - 599.40
-     - 35.6
-     - 2.29
-   * - 26
-     - 605.67
-     - 3
-     - 599.63
-     - 30.7
-     - 2.28
-   * - 27
-     - 601.99
-     - 6
-     - 600.49
-     - 17.5
-     - 2.22
-   * - 28
-     - 604.41
+     - 600.02
+     - 18.3
+     - 2.16
+   * - 6
+     - 603.73
      - 4
-     - 600.00
-     - 47.8
-     - 2.28
-   * - 29
-     - 607.45
-     - 2
-     - 600.07
-     - 53.3
+     - 599.28
+     - 34.9
      - 2.34
-   * - 30
-     - 587.80
+   * - 7
+     - 605.17
+     - 4
+     - 600.72
+     - 35.0
+     - 2.27
+   * - 8
+     - 600.21
+     - 7
+     - 600.21
+     - 20.0
+     - 2.19
+   * - 9
+     - 594.71
+     - 10
+     - 599.30
+     - 36.1
+     - 1.85
+   * - 10
+     - 588.04
      - 15
+     - 600.25
+     - 79.8
+     - 1.49
+   * - 11
+     - 605.84
+     - 3
+     - 599.83
+     - 51.6
+     - 2.47
+   * - 12
+     - 598.06
+     - 8
+     - 599.54
+     - 25.6
+     - 2.02
+   * - 13
+     - 604.50
+     - 4
+     - 600.06
+     - 28.3
+     - 2.20
+   * - 14
+     - 595.14
+     - 10
+     - 599.73
+     - 28.7
+     - 1.95
+   * - 15
+     - 598.65
+     - 8
+     - 600.17
+     - 34.3
+     - 2.35
+   * - 16
+     - 607.41
+     - 2
+     - 599.94
+     - 53.9
+     - 2.27
+   * - 17
+     - 600.85
+     - 6
+     - 599.37
+     - 25.5
+     - 2.16
+   * - 18
+     - 604.97
+     - 4
+     - 600.54
+     - 40.7
+     - 2.21
+   * - 19
+     - 594.29
+     - 11
+     - 600.38
+     - 44.7
+     - 1.67
+   * - 20
+     - 601.94
+     - 6
+     - 600.42
+     - 26.3
+     - 2.21
+   * - 21
+     - 603.01
+     - 5
+     - 599.99
+     - 20.3
+     - 2.08
+   * - 22
+     - 591.18
+     - 13
+     - 600.28
+     - 49.9
+     - 1.69
+   * - 23
+     - 599.54
+     - 7
+     - 599.54
+     - 27.2
+     - 1.95
+   * - 24
+     - 604.11
+     - 4
+     - 599.61
+     - 38.0
+     - 2.35
+   * - 25
+     - 597.01
+     - 9
+     - 599.99
+     - 22.3
+     - 2.07
+   * - 26
+     - 604.55
+     - 4
      - 600.04
-     - 86.9
-     - 1.42
+     - 45.2
+     - 2.39
+   * - 27
+     - 599.48
+     - 7
+     - 599.48
+     - 34.1
+     - 2.39
+   * - 28
+     - 594.87
+     - 10
+     - 599.47
+     - 41.9
+     - 1.90
+   * - 29
+     - 597.60
+     - 9
+     - 600.66
+     - 25.7
+     - 2.00
+   * - 30
+     - 598.90
+     - 8
+     - 600.42
+     - 31.2
+     - 1.92

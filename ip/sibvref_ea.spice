@@ -2,10 +2,9 @@
 
 .subckt sibvref_ea vdd vss va vs vg vt
 
-* tail, three tail units stretched to L=8, 3 uA
+* tail, 1.5 uA each at 1.5 times the tail-unit diode's W/L, stretched to L=8
 * At ss and sf, -40 C, the tail keeps only 0.12 to 0.2 V across it (va 0.80 V). With L=4 its
-* low output resistance there cost 7 dB of rejection near 100 kHz at sf. W/L matches the
-* tail-unit diode.
+* low output resistance there cost 7 dB of rejection near 100 kHz at sf.
 XMT1 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMT2 tail vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
@@ -25,13 +24,16 @@ XMFB1 fb vnb fb_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58
 XMFB2 fb_s vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * folding cascodes
+* Near weak inversion at 0.5 uA their Vgs stays near threshold, so vcn holds the folding nodes
+* above the sinks' saturation. Their mismatch is divided by their own gain.
 XMCA xa vcn fa vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCB o1 vcn fb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first-stage load to vdd, 0.5 uA a side
 * The output o1 is referred to vdd, so the second stage holds vg to vdd at every frequency.
 * Strong inversion (W/L of 0.1) keeps the load's gm near a seventh of the pair's, so its
-* 1.3 mV sigma of Vgs adds about 0.27 mV to the offset (0.5 mV sigma in all, 30 samples at tt).
+* 1.3 mV sigma of Vgs adds about 0.27 mV to the offset (0.5 mV sigma in all, 30 samples at tt
+* on the schematic).
 XMLA xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLB o1 xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -54,9 +56,8 @@ XMBC vcn vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
 * Miller capacitor and zero resistor
-* 2 pF puts the loop's unity gain near 0.27 MHz, well below the load's mirror pole. Twelve
-* units (120 kOhm) give 63 to 80 degrees of phase margin. A larger resistor adds margin but lets
-* vg float above 300 kHz, where rejection then falls below 40 dB at sf.
+* 2 pF puts the loop's unity gain near 0.27 MHz (tt), well below the load's mirror pole. Twelve
+* units (120 kOhm) give 57 to 72 degrees of phase margin on the extracted core.
 XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRZ1 cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=20

@@ -71,7 +71,8 @@ XMC4 vtemp vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 * above vref's (va against vref), so M1 and M2 lose current before M3 and the loop drove Vref
 * 6.5 mV high at 1.2 V (tt). The narrower MC3 raises d3 with them and cuts that to 2.6 mV on
 * the extracted core. It also leaves M3 less Vsd than M1 and M2 at every supply, and vc follows
-* vdd poorly at sf (MN3 has 0.12 V), so PSRR at 1 kHz at sf falls from 79 dB (W=10) to 54 dB.
+* vdd poorly at sf (MN3 has 0.12 V), so PSRR at 1 kHz at sf falls from 79 dB (W=10, schematic) to 54 dB
+* (extracted).
 XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bias and sense sources, a third of a unit on three times the degeneration

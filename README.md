@@ -4,7 +4,7 @@ sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. 
 0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
 a test port through which the production tester reads the diode, amplifier and output nodes one at
 a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 26 uA with the
-port off. A small synthesisable controller, sibvref_tac, opens the test port when the tester sends
+port off (startup bench at tt, extracted core). A small synthesisable controller, sibvref_tac, opens the test port when the tester sends
 its key. The core (diodes, resistors, mirror and amplifier) is drawn, and every transistor row below
 runs on its extracted netlist. The user guide is the datasheet, `doc/datasheet.md`.
 
@@ -34,8 +34,8 @@ shunt, and the 16 taps sit on the string's upper 16 nodes. The selected tap driv
 amplifier's gate, so moving it changes R_low, the PTAT term, alone.
 
 Each mirror unit has ten resistor units (0.3 V) of source degeneration. It cuts the units' current
-mismatch by about 3.4 without more gate area on vg, which is what keeps the untrimmed spread near 3%
-at 3 sigma.
+mismatch by about 3.4 without more gate area on vg, which is what keeps the untrimmed spread at
+2.5% at 3 sigma (dc row, 30 samples at tt, extracted core).
 
 The amplifier is a folded two-stage design: a pfet_01v8_lvt pair folds into NMOS sinks and
 cascodes onto a PMOS load to vdd, and a PMOS second stage with an NMOS sink drives vg, with the
@@ -168,8 +168,8 @@ Trim is set once at 27 C to bring Vref to 0.600 V, and each step moves only the 
 trim also cancels the first-order slope. A step is about 1.6 mV at every corner and the 16 codes
 span about 23 mV. The nominal part picks code 7 at tt (6 to 8 over the corners, extracted), so code
 7 is the default before trim, and the reach about it is about -10 and +13 mV (trim bench at tt).
-Before trim, Vref at code 7 spreads by 5.6 mV (1 sigma, the trim bench with 30 samples at tt on the
-schematic, from `make sweeps`).
+Before trim, Vref at code 7 spreads by 5.0 mV (1 sigma, the trim bench with 30 samples at tt on the
+extracted core, from `make sweeps`).
 
 The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 `sibvref.measure.pick_code` (the same function that the production screen uses), and sweeps

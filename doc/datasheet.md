@@ -1,7 +1,7 @@
 # sibvref datasheet
 
 sibvref is a 0.600 V bandgap reference for the ADC of a SKY130 microcontroller. It runs from the
-logic supply (1.62 to 1.98 V) over -40 to 125 C and draws 26 uA. Besides Vref it gives the ADC a
+logic supply (1.62 to 1.98 V) over -40 to 125 C and draws 26 uA (startup bench at tt). Besides Vref it gives the ADC a
 temperature voltage (the VBE of a unit pnp) and has a test port, through which the production
 tester reads the diode, amplifier and output nodes one at a time. The test port is opened by a
 small controller, sibvref_tac, which sits in the microcontroller's logic and takes a serial unlock
@@ -225,10 +225,10 @@ A procedure that works:
 5. Take the mean of the two readings of each code, pick the code, and store it.
 6. Send 8'h00 to turn the port off, or reset the controller.
 
-A step is about 1.62 mV (trim bench). Before trim, Vref at code 7 spreads by 5.6 mV (1 sigma of
-the trim bench's 30 samples on the schematic at tt), and the codes reach about 10 mV below and
-13 mV above code 7. In those 30 samples, 26 meet 60 ppm/C after trim and the four that miss sit at
-codes 12 to 15 (doc/design_review.rst). The production screen, run through the model over 2000
+A step is about 1.62 mV (trim bench). Before trim, Vref at code 7 spreads by 5.0 mV (1 sigma of
+the trim bench's 30 samples on the extracted core at tt), and the codes reach about 10 mV below
+and 13 mV above code 7. In those 30 samples, 28 meet 60 ppm/C after trim and the two that miss
+sit at codes 0 and 15 (doc/design_review.rst). The production screen, run through the model over 2000
 parts at tt (`make screen`), gives these yields:
 
 | Screen result | Share of parts |

@@ -322,6 +322,20 @@ capacitor and the 120 kOhm zero resistor. Its offset is 0.5 mV sigma, its system
 30 uV at every corner, its phase margin 63 to 80 degrees and its worst rejection 50.1 to 54.5 dB.
 The supply step moves Vref by 0.17 to 0.22 mV.
 
+## Layout of the folded amplifier (design review R23)
+
+The kit's latch-up rule holds every diffusion within 15 um of a contacted tap, which the long
+sink stacks and the 60 um tail devices would break without extra taps. P-tap strips run beside every
+NMOS stack, the second-stage sink is drawn as two parallel stacks of W = 24 um, and the two tail
+devices are drawn apart. The amplifier cell grew from about 121 x 68 um to 230 x 84 um, mostly for
+the 134 um row of the input pair with its dummies.
+
+## Sampling switch of the loading benches (review_adc_vtemp)
+
+The first sampling switch, 2 um NMOS and 4 um PMOS, left vtemp's 1 pF sample 15.9 mV short at
+ss, because the switch itself had not settled in 0.5 us. A switch four times wider (8 and 16 um)
+measures the source and not the switch.
+
 ## Loop gain below the start-up's release point (design review R18)
 
 The review asks for the loop's phase margin from half to twice the nominal branch current. Below
@@ -336,7 +350,8 @@ times the current (doc/design_review.rst, R18).
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
-and 125 C), and for the start-up at ss, fs and sf. It has not been run on the trim bench at the
+and 125 C), and for the start-up at ss, fs and sf. The trim and start-up mismatch runs are on the
+extracted core. review_mismatch reads devices by name, so it runs on the schematic only. It has not been run on the trim bench at the
 other corners, nor on the new supply-step, ramp and dip benches. The crossings of the passives
 against the transistors were run once by ``make crossings`` (doc/design_review.rst). The
 production screen was run again with the folded amplifier (2.3% outside the reach), but its model
