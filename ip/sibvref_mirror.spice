@@ -3,9 +3,9 @@
 .subckt sibvref_mirror vdd vg va vb vref vtemp vt sense vss
 
 * source degeneration, ten res_high_po units (about 100 kOhm) a branch
-* The 0.3 V drop cuts the current mismatch of the 40 um2 units by about 3.4 (gm Rs near 2.4)
-* while the gate load on vg stays that of the first cut. I Rs is Vref times 10/21 at every
-* corner, because the branch current is Vref over Rref.
+* The 0.3 V drop cuts the units' current mismatch by about 3.3 (gm Rs near 2.3 at 2.9 uA, tt).
+* Its own mismatch, about 0.2% a branch, is what is left once the units are large. I Rs is
+* Vref times 10/21 at every corner, because the branch current is Vref over Rref.
 XRS1_1 vdd s1_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS1_3 s1_2 s1_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -52,13 +52,14 @@ XRSD1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRSD2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * mirror units, one common-centroid array
-* gm/ID 8, 0.3 uA/um at L=4, tt; 40 um2 keeps the gate load on vg near 1.5 pF
-XM1 d1 vg s1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 d2 vg s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3 d3 vg s3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 d4 vg s4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 120 um2 a unit for the non-PTAT budget. L=8 rather than a wider L=4 unit holds gm/ID to 8
+* (2.9 uA, tt), which leaves M3 0.30% sigma against M1 and M2 where W=30 L=4 gave 0.34%.
+XM1 d1 vg s1 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2 d2 vg s2 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3 d3 vg s3 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM4 d4 vg s4 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * cascodes on one gate
 * gm/ID 13, 0.3 uA/um at L=1, tt, for a Vdsat near 0.1 V
@@ -80,11 +81,11 @@ XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58
 XRS5_1 vdd s5_1 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS5_2 s5_1 s5_2 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS5_3 s5_2 s5 vss sky130_fd_pr__res_high_po w=0.69 l=200
-XM5 vbn vg s5 vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XM5 vbn vg s5 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRS6_1 vdd s6_1 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS6_2 s6_1 s6_2 vss sky130_fd_pr__res_high_po w=0.69 l=200
 XRS6_3 s6_2 s6 vss sky130_fd_pr__res_high_po w=0.69 l=200
-XM6 sense vg s6 vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XM6 sense vg s6 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NMOS bias diode and sinks
 * 0.25 uA/um at L=4 puts them in weak inversion, so MN3 stays saturated with vc near 0.2 V
@@ -99,7 +100,8 @@ XMT vt vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 
 * cascode gate diode
 * A long, narrow device in strong inversion sets vc below the degenerated sources by enough
-* to split the headroom between the units and the cascodes at ss, 1.62 V, -40 C
-XMCB vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=9 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* to split the headroom between the units and the cascodes. L=10 leaves each unit and cascode
+* at least 0.1 V above saturation at ss, sf, fs and ff. L=11 pushes MN3 out of saturation at sf.
+XMCB vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends sibvref_mirror
