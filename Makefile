@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff layout netlists check-netlists gmid sweeps crossings screen plots clean
+.PHONY: all setup test signoff layout netlists check-netlists gmid sweeps crossings yield screen plots clean
 
 all: test
 
@@ -100,6 +100,18 @@ crossings: setup layout
 	@mkdir -p build/sweeps
 	signoff sim benches/review/crossings.toml dc loop buffer port startup psrr supply_step startup_ramp --corner ss_low,ff_high \
 	  --out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
+	signoff sim benches/review/crossings.toml port --corner fs_low --at temp=-40,125 --out build/sweeps/port_fs_low 2>&1 | tee build/sweeps/port_fs_low.log
+	signoff sim benches/review/crossings.toml startup --corner tt_low,ss_low,ff,fs_low,sf --at vdd=1.98 --at temp=-40,27,125 \
+	  --out build/sweeps/current 2>&1 | tee build/sweeps/current.log
+
+# Runs outside CI: the trim bench on the extracted core over mismatch samples, each die listed
+# in doc/yield.rst (included by doc/design_review.rst)
+yield: setup layout
+	@mkdir -p build/yield
+	$(SIM) trim --corner tt --samples 60 --out build/yield/tt 2>&1 | tee build/yield/tt.log
+	$(SIM) trim --corner ss --samples 20 --out build/yield/ss 2>&1 | tee build/yield/ss.log
+	$(SIM) trim --corner fs --samples 20 --out build/yield/fs 2>&1 | tee build/yield/fs.log
+	$(PYTHON) benches/review/yield_table.py build/yield/tt build/yield/ss build/yield/fs --out doc/yield.rst
 
 # Runs outside CI: the production trim-and-screen through the model, 2000 parts at tt
 screen: setup layout

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from sibvref.macro import code_step, temperature_sweep
-from sibvref.measure import MeasureError, box_tc_ppm, pick_code, two_point_error_c
+from sibvref.measure import MeasureError, box_tc_ppm, meets_trim_limits, pick_code, two_point_error_c
 from sibvref.spice import RunError
 
 TARGET = 0.600
@@ -51,6 +51,7 @@ def main():
     print(f"vref_mv = {vrefs[code] * 1e3:.4f}")
     print(f"tc_ppm = {tc:.3f}")
     print(f"temp_error_c = {error:.4f}")
+    print(f"trim_pass = {meets_trim_limits(vrefs[code] * 1e3, tc, error)}")
     print(f"vref_cold_mv = {vref[0] * 1e3:.4f}")
     print(f"vref_hot_mv = {vref[-1] * 1e3:.4f}")
     return 0

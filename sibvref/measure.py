@@ -239,6 +239,30 @@ def pick_code(vrefs, target, codes=None):
     return best
 
 
+# Limits that a trimmed part meets together: the window about 600 mV at 27 C, the box TC
+# and the temperature error after a two-point fit
+TRIM_WINDOW_MV = (598.5, 601.5)
+TC_LIMIT_PPM = 60.0
+TEMP_ERROR_LIMIT_C = 3.0
+
+
+def meets_trim_limits(vref_mv, tc_ppm, error_c):
+    """1 where a trimmed part lies in the Vref window and meets the TC and temperature-error limits, else 0."""
+    values = []
+    for name, value in (("vref_mv", vref_mv), ("tc_ppm", tc_ppm), ("error_c", error_c)):
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"{name} is missing or garbled: {value!r}")
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"{name} is not finite")
+        values.append(float(value))
+    vref_mv, tc_ppm, error_c = values
+    if tc_ppm < 0 or error_c < 0:
+        raise MeasureError("TC and temperature error are magnitudes and cannot be negative")
+    low, high = TRIM_WINDOW_MV
+    inside = low <= vref_mv <= high and tc_ppm <= TC_LIMIT_PPM and error_c <= TEMP_ERROR_LIMIT_C
+    return 1 if inside else 0
+
+
 def read_columns(path, names):
     """Read an ngspice wrdata file: pairs of (scale, value) columns, one pair for each name."""
     try:

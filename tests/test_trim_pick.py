@@ -2,7 +2,7 @@
 
 import pytest
 
-from sibvref.measure import MeasureError, pick_code
+from sibvref.measure import MeasureError, meets_trim_limits, pick_code
 
 CODES = range(16)
 
@@ -86,3 +86,41 @@ def test_garbled_reading_fails(value):
     readings[8] = value
     with pytest.raises(MeasureError):
         pick_code(readings, 0.600, CODES)
+
+
+# Trimmed part against the limits
+def test_part_inside_every_limit_passes():
+    assert meets_trim_limits(600.2, 24.0, 2.1) == 1
+
+
+def test_window_edges_pass_and_just_beyond_fails():
+    assert meets_trim_limits(598.5, 20.0, 2.0) == 1
+    assert meets_trim_limits(601.5, 20.0, 2.0) == 1
+    assert meets_trim_limits(598.49, 20.0, 2.0) == 0
+    assert meets_trim_limits(601.51, 20.0, 2.0) == 0
+
+
+def test_each_limit_fails_on_its_own():
+    assert meets_trim_limits(600.0, 60.0, 3.0) == 1
+    assert meets_trim_limits(600.0, 61.9, 2.0) == 0
+    assert meets_trim_limits(600.0, 30.0, 3.05) == 0
+
+
+def test_a_reading_in_volts_fails():
+    # 0.6 V given where millivolts are expected lies far outside the window
+    assert meets_trim_limits(0.6, 20.0, 2.0) == 0
+
+
+@pytest.mark.parametrize("value", [None, "600.0", float("nan"), float("inf"), True])
+def test_garbled_figure_fails(value):
+    with pytest.raises(MeasureError):
+        meets_trim_limits(value, 20.0, 2.0)
+    with pytest.raises(MeasureError):
+        meets_trim_limits(600.0, value, 2.0)
+    with pytest.raises(MeasureError):
+        meets_trim_limits(600.0, 20.0, value)
+
+
+def test_negative_magnitude_fails():
+    with pytest.raises(MeasureError):
+        meets_trim_limits(600.0, -5.0, 2.0)
