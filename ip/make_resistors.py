@@ -11,7 +11,7 @@ MAIN_UNITS = 4
 SECTION_UNITS = 24
 UNTAPPED_UNITS = 8
 PARALLEL_UNITS = 2
-DUMMY_UNITS = 16
+DUMMY_UNITS = 118
 
 
 def chain(name, top, bottom, count, lines):
@@ -61,7 +61,7 @@ def netlist(ref_units, r2_units, main_units):
     chain("RM", "ts", "ve2", main_units, lines)
     lines.append("")
 
-    lines.append("* dummies, two columns at each end of the array and the spare places of the outer rows")
+    lines.append("* dummies, a full row above and below, two columns at each end of every row and the spare places")
     for index in range(DUMMY_UNITS):
         lines.append(f"XRD{index + 1} vss vss vss {UNIT}")
     lines.append("")

@@ -152,7 +152,7 @@ XRM2 RM_1 RM_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM3 RM_2 RM_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRM4 RM_3 ve2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* dummies, two columns at each end of the array and the spare places of the outer rows
+* dummies, a full row above and below, two columns at each end of every row and the spare places
 XRD1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD3 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -169,5 +169,107 @@ XRD13 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD14 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD15 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRD16 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD17 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD18 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD19 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD20 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD21 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD22 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD23 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD24 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD25 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD26 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD27 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD28 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD29 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD30 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD31 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD32 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD33 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD34 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD35 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD36 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD37 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD38 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD39 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD40 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD41 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD42 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD43 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD44 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD45 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD46 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD47 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD48 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD49 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD50 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD51 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD52 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD53 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD54 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD55 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD56 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD57 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD58 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD59 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD60 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD61 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD62 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD63 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD64 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD65 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD66 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD67 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD68 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD69 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD70 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD71 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD72 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD73 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD74 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD75 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD76 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD77 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD78 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD79 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD80 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD81 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD82 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD83 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD84 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD85 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD86 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD87 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD88 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD89 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD90 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD91 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD92 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD93 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD94 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD95 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD96 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD97 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD98 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD99 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD100 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD101 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD102 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD103 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD104 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD105 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD106 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD107 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD108 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD109 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD110 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD111 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD112 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD113 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD114 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD115 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD116 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD117 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRD118 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 .ends sibvref_resistors

@@ -23,13 +23,18 @@ PITCH = 2.2
 ROW_GAP = 1.2
 DUMMY_COLUMNS = 2
 
-# Rref units in each outer row, and the column step of Rref in the middle row
-OUTER_REF_UNITS = 3
-REF_STEP = 3
+# Rref column step, the columns of the main part and the shunt either side of the centre, and
+# the string's columns right of the centre. The main part carries nearly all of R_low, so its
+# units sit as far from the centre, in rms, as those of R2 and Rref, and a bowl-shaped gradient
+# along the rows moves all three alike.
+REF_STEP = 7
+MAIN_COLUMN = 13
+STRING_COLUMNS = {"outer": (4, 5, 10, 11), "middle": (4, 5, 11, 23)}
 
 # Metal2 tracks over the heads of each row end. At this pitch a 0.4 um via2 pad still clears
-# the next track by more than metal2's 0.14 um space.
-TRACKS = 4
+# the next track by more than metal2's 0.14 um space. The via pads of the outer two tracks
+# reach 0.16 um past a head's metal1, which the rules allow.
+TRACKS = 5
 TRACK_PITCH = 0.52
 TRACK_WIDTH = 0.32
 BAR_WIDTH = 0.5
@@ -37,23 +42,28 @@ WIDE = 0.5
 PIN_LENGTH = 1.5
 PIN_SPACE = 2.0
 RISER_Y = 1.0
-SIDE_X = 1.1
 METAL3_CLEAR = 3.0
 RAIL_DROP = 0.8
 
 TOP, BOTTOM = "top", "bottom"
 OPPOSITE = {TOP: BOTTOM, BOTTOM: TOP}
-LOWER, MIDDLE, UPPER = 0, 1, 2
+
+# Rows bottom up: a dummy row either side of the three active rows
+FLOOR, LOWER, MIDDLE, UPPER, ROOF = range(5)
+ACTIVE = (LOWER, MIDDLE, UPPER)
+ROW_NAMES = {ROOF: "top   ", UPPER: "upper ", MIDDLE: "middle", LOWER: "lower ", FLOOR: "bottom"}
 
 # Matched groups and the units of each
 GROUPS = [
     ("R2A", r"XR2A\d+"),
     ("R2B", r"XR2B\d+"),
     ("Rref", r"XRREF\d+"),
-    ("R_low", r"XR(M|T)\d+"),
+    ("R_low", r"XR(M|T|P)\d+"),
     ("RM", r"XRM\d+"),
+    ("XRT", r"XRT\d+"),
     ("XRP", r"XRP\d+"),
 ]
+LETTERS = [("XR2A", "A"), ("XR2B", "B"), ("XRREF", "R"), ("XRM", "M"), ("XRT", "T"), ("XRP", "P"), ("XRD", "d")]
 
 
 def walk(circuit, prefix, start):
@@ -71,6 +81,14 @@ def walk(circuit, prefix, start):
     return order
 
 
+def shares(count):
+    """Splits count units over the lower, middle and upper rows, the middle row taking an odd one."""
+    base, extra = divmod(count, 3)
+    if extra == 2:
+        return base + 1, base, base + 1
+    return base, base + extra, base
+
+
 class Row:
     def __init__(self):
         self.units = {}
@@ -78,148 +96,198 @@ class Row:
         self.y = 0.0
 
 
-def outer_labels(half, ref_column):
-    """Labels the R2 columns of an outer row so that R2A and R2B alternate as far as they can.
+def alternate(columns, outermost, last_b=None):
+    """Labels the R2 columns of one row A or B, column -c always taking the other letter of column c.
 
-    Column -c always carries the other string's unit from column c, so R2B mirrors R2A. R2A's
-    rightmost unit (column c_a) drops into the middle row, and R2A's units in the two outer rows
-    must sum to -c_a / 2 columns each, so that the middle unit brings R2A's centroid to column 0."""
-    columns = [c for c in range(1, half) if c != ref_column]
+    The outermost column must be A, so that R2A can step between rows there, and R2A's columns
+    must sum to zero. With last_b, the outermost B column is fixed, so that R2A can step down
+    between the middle and lower rows in column -last_b. Fewest repeated neighbours wins."""
     best = None
-
-    # Try the plain alternation and up to three flips of its phase
-    for phase in (0, 1):
-        for count in range(4):
-            for flips in itertools.combinations(columns, count):
-                label = {}
-                for c in columns:
-                    inverted = sum(1 for f in flips if c >= f) % 2
-                    label[c] = "A" if (c + phase + inverted) % 2 == 0 else "B"
-                    label[-c] = "B" if label[c] == "A" else "A"
-                drop = max(c for c in label if label[c] == "A")
-                if drop % REF_STEP == 0 or 2 * sum(c for c in label if label[c] == "A") + drop != 0:
-                    continue
-                ordered = [label[c] for c in sorted(label)]
-                repeats = sum(1 for a, b in zip(ordered, ordered[1:]) if a == b)
-                key = (repeats, count, -drop, phase, flips)
-                if best is None or key < best[0]:
-                    best = (key, label, drop)
+    for bits in itertools.product("AB", repeat=len(columns)):
+        label = dict(zip(columns, bits))
+        if label[outermost] != "A":
+            continue
+        b_columns = [c for c in columns if label[c] == "B"]
+        if not b_columns or (last_b is not None and max(b_columns) != last_b):
+            continue
+        if sum(c for c in columns if label[c] == "A") != sum(b_columns):
+            continue
+        full = dict(label)
+        full.update({-c: ("B" if letter == "A" else "A") for c, letter in label.items()})
+        ordered = [full[c] for c in sorted(full)]
+        repeats = sum(1 for a, b in zip(ordered, ordered[1:]) if a == b)
+        key = (repeats, bits)
+        if best is None or key < best[0]:
+            best = (key, full, max(b_columns))
     if best is None:
-        raise ValueError(f"{NAME}: no R2A and R2B pattern puts both centroids on the centre column")
+        raise ValueError(f"{NAME}: no R2A and R2B pattern balances the row {sorted(columns)}")
     return best[1], best[2]
 
 
 def plan(circuit):
-    """Assigns every unit to a row and a slot, orients it, and lists the jumpers between rows."""
+    """Assigns every unit to a row and a column, orients it, and lists the jumpers between rows."""
     r2a = walk(circuit, "XR2A", "va")
     r2b = walk(circuit, "XR2B", "vb")
     ref = walk(circuit, "XRREF", "vref")
     main = walk(circuit, "XRM", "ve2")
     string = walk(circuit, "XRT", "ts")
-    low = main + string
     shunt = sorted(name for name in circuit.instances if re.fullmatch(r"XRP\d+", name))
     dummies = sorted((name for name in circuit.instances if re.fullmatch(r"XRD\d+", name)), key=lambda n: int(n[3:]))
     for name in shunt:
         if set(circuit.instances[name].nodes[:2]) != {"ts", "vb"}:
             raise ValueError(f"{NAME}: shunt {name} is not across the trim string")
-    if len(r2a) != len(r2b) or len(r2a) % 2 == 0:
-        raise ValueError(f"{NAME}: R2A and R2B need one odd length")
-    if len(main) % 2 or len(shunt) % 2:
-        raise ValueError(f"{NAME}: the main part and the shunt need even counts to sit in pairs about the centre")
+    if len(r2a) != len(r2b):
+        raise ValueError(f"{NAME}: R2A and R2B differ in length")
+    if len(main) != 4 or len(shunt) != 2:
+        raise ValueError(f"{NAME}: the row plan needs a main part of 4 units and a shunt of 2")
 
-    # Size the rows: half of each R2 string and a few Rref units in each outer row, the
-    # middle unit of each R2 string, the rest of Rref and all of R_low in the middle row
-    outer_r2 = (len(r2a) - 1) // 2
-    middle_ref = len(ref) - 2 * OUTER_REF_UNITS
-    width = 2 + middle_ref + len(low) + len(shunt)
+    # Share every matched string over the rows, R_low taken whole
+    r2_rows = shares(len(r2a))
+    ref_rows = shares(len(ref))
+    low_rows = shares(len(main) + len(string) + len(shunt))
+    main_rows, shunt_rows = (1, 2, 1), (1, 0, 1)
+    string_rows = tuple(low - m - s for low, m, s in zip(low_rows, main_rows, shunt_rows))
+    if r2_rows[1] % 2 == 0 or r2_rows[0] % 2 or ref_rows != (ref_rows[0],) * 3 or ref_rows[0] % 2 == 0:
+        raise ValueError(f"{NAME}: R2 needs an odd middle share and even outer ones, Rref odd equal shares")
+    expected = {"outer": string_rows[0], "middle": string_rows[1]}
+    for kind, columns in STRING_COLUMNS.items():
+        if 2 * len(columns) != expected[kind]:
+            raise ValueError(f"{NAME}: the {kind} rows hold {expected[kind]} string units, not {2 * len(columns)}")
+
+    # Size the rows from the middle one, which has no spare places
+    width = 2 * r2_rows[1] + ref_rows[1] + low_rows[1]
     half = (width - 1) // 2
-    fillers = width - 2 * outer_r2 - OUTER_REF_UNITS
-    ref_span = REF_STEP * (middle_ref - 1) // 2
-    if width % 2 == 0 or middle_ref % 2 == 0 or fillers != 2 or ref_span >= half:
+    spare = width - (2 * r2_rows[0] + ref_rows[0] + low_rows[0])
+    if width % 2 == 0 or spare != 2:
         raise ValueError(f"{NAME}: counts do not fit three rows of {width} units")
     columns = width + 2 * DUMMY_COLUMNS
-    needed = 3 * 2 * DUMMY_COLUMNS + 2 * fillers
+    needed = 2 * columns + 3 * 2 * DUMMY_COLUMNS + 2 * spare
     if len(dummies) != needed:
         raise ValueError(f"{NAME}: the array needs {needed} dummies, the netlist has {len(dummies)}")
-    rows = [Row(), Row(), Row()]
+    rows = [Row() for _ in range(5)]
 
     def slot(column):
         return column + half + DUMMY_COLUMNS
 
-    # Label every column
-    labels, drop = outer_labels(half, ref_span)
-    outer = dict(labels)
-    outer.update({-ref_span: "R", 0: "R", ref_span: "R"})
-    middle_ref_columns = list(range(-ref_span, ref_span + 1, REF_STEP))
-    middle = {c: "R" for c in middle_ref_columns}
-    middle.update({drop: "A", -drop: "B"})
+    # Fix Rref, the main part, the shunt and the string in every row
+    ref_columns = [REF_STEP * k for k in range(-(ref_rows[0] // 2), ref_rows[0] // 2 + 1)]
+    fixed = {}
+    for row in ACTIVE:
+        kind = "middle" if row == MIDDLE else "outer"
+        fixed[row] = {c: "R" for c in ref_columns}
+        fixed[row].update({c: "T" for c in STRING_COLUMNS[kind]})
+        fixed[row].update({-c: "T" for c in STRING_COLUMNS[kind]})
+    fixed[UPPER].update({MAIN_COLUMN: "M", -MAIN_COLUMN: "P", half: "d", -half: "d"})
+    fixed[MIDDLE].update({MAIN_COLUMN: "M", -MAIN_COLUMN: "M"})
+    fixed[LOWER].update({-MAIN_COLUMN: "M", MAIN_COLUMN: "P", half: "d", -half: "d"})
+    if max(abs(c) for c in ref_columns) >= half or any(len(fixed[row]) != width - 2 * r2_rows[i]
+                                                       for i, row in enumerate(ACTIVE)):
+        raise ValueError(f"{NAME}: Rref, R_low and the spares overlap or miss their places")
 
-    # Put the main part and then the shunt nearest the centre, because they carry nearly all
-    # of R_low, and run the trim string from the centre out to the left end, then to the right end
-    free = sorted((c for c in range(-half, half + 1) if c not in middle), key=lambda c: (abs(c), c))
-    main_columns = sorted(free[:len(main)])
-    shunt_columns = sorted(free[len(main):len(main) + len(shunt)])
-    rest = free[len(main) + len(shunt):]
-    string_columns = sorted((c for c in rest if c < 0), reverse=True) + sorted(c for c in rest if c > 0)
+    # Label R2 in the middle row first, whose outermost B column sets the step down to the lower row
+    free = {row: [c for c in range(1, half + 1) if c not in fixed[row]] for row in ACTIVE}
+    if free[UPPER] != free[LOWER] or any(max(free[row]) != half - 1 for row in ACTIVE):
+        raise ValueError(f"{NAME}: R2 needs the same columns in the outer rows and column {half - 1} in every row")
+    middle, last_b = alternate(free[MIDDLE], half - 1)
+    outer, _ = alternate(free[UPPER], half - 1, last_b)
+    labels = {UPPER: {**fixed[UPPER], **outer}, MIDDLE: {**fixed[MIDDLE], **middle}, LOWER: {**fixed[LOWER], **outer}}
 
-    # List each string's places in its walk order, as (row, column)
-    def outer_columns(letter, reverse=False):
-        return sorted((c for c, value in outer.items() if value == letter), reverse=reverse)
+    def columns_of(row, letter, reverse=False):
+        return sorted((c for c, value in labels[row].items() if value == letter), reverse=reverse)
 
+    # List each string's places in its walk order, as (row, column). R2A and R2B step down
+    # between rows at the ends of their runs, Rref likewise, and R_low visits the upper row
+    # for the main part's first unit and the string's last third.
+    string_order = (columns_of(LOWER, "T") + columns_of(MIDDLE, "T", True) + columns_of(UPPER, "T"))
     places = {
-        "R2A": [(UPPER, c) for c in outer_columns("A")] + [(MIDDLE, drop)]
-        + [(LOWER, c) for c in outer_columns("A", True)],
-        "R2B": [(UPPER, c) for c in outer_columns("B", True)] + [(MIDDLE, -drop)]
-        + [(LOWER, c) for c in outer_columns("B")],
-        "Rref": [(UPPER, c) for c in outer_columns("R")] + [(MIDDLE, c) for c in reversed(middle_ref_columns)]
-        + [(LOWER, c) for c in outer_columns("R")],
-        "R_low": [(MIDDLE, c) for c in main_columns + string_columns],
+        "R2A": [(UPPER, c) for c in columns_of(UPPER, "A")] + [(MIDDLE, c) for c in columns_of(MIDDLE, "A", True)]
+        + [(LOWER, c) for c in columns_of(LOWER, "A")],
+        "R2B": [(UPPER, c) for c in columns_of(UPPER, "B", True)] + [(MIDDLE, c) for c in columns_of(MIDDLE, "B")]
+        + [(LOWER, c) for c in columns_of(LOWER, "B", True)],
+        "Rref": [(UPPER, c) for c in ref_columns] + [(MIDDLE, c) for c in reversed(ref_columns)]
+        + [(LOWER, c) for c in ref_columns],
+        "R_low": [(UPPER, MAIN_COLUMN), (MIDDLE, MAIN_COLUMN), (MIDDLE, -MAIN_COLUMN), (LOWER, -MAIN_COLUMN)]
+        + [(LOWER, c) for c in string_order[:string_rows[0]]]
+        + [(MIDDLE, c) for c in string_order[string_rows[0]:string_rows[0] + string_rows[1]]]
+        + [(UPPER, c) for c in string_order[string_rows[0] + string_rows[1]:]],
     }
-    strings = {"R2A": r2a, "R2B": r2b, "Rref": ref, "R_low": low}
+    strings = {"R2A": r2a, "R2B": r2b, "Rref": ref, "R_low": main + string}
+    first_end = {"R2A": BOTTOM, "R2B": BOTTOM, "Rref": TOP, "R_low": TOP}
 
-    # Orient each string so that neighbours share a head, and step between rows in one column
+    # Orient each string so that neighbours share a head. Between neighbouring rows in one column
+    # the string steps on a metal1 jumper; anywhere else the router joins the two heads.
     jumpers = []
     ends = {}
     for group, chain in strings.items():
         if len(chain) != len(places[group]):
             raise ValueError(f"{NAME}: {group} has {len(chain)} units and {len(places[group])} places")
-        near_end = TOP
+        near_end = first_end[group]
         for index, ((name, near, far), (row, column)) in enumerate(zip(chain, places[group])):
             far_end = OPPOSITE[near_end]
             rows[row].units[slot(column)] = name
             rows[row].heads[(slot(column), near_end)] = near
             rows[row].heads[(slot(column), far_end)] = far
-            ends[name] = far_end
-            if index + 1 < len(chain):
-                next_row, next_column = places[group][index + 1]
-                if next_row == row:
-                    near_end = far_end
-                    continue
-                if next_row != row - 1 or next_column != column or far_end != BOTTOM:
-                    raise ValueError(f"{NAME}: {group} cannot step from row {row} to row {next_row} at {name}")
-                jumpers.append((row, slot(column), far))
-                near_end = TOP
+            ends[name] = (near_end, far_end)
+            if index + 1 == len(chain):
+                break
+            next_row, next_column = places[group][index + 1]
+            if next_row == row:
+                near_end = far_end
+            elif next_column == column and (next_row, far_end) in ((row - 1, BOTTOM), (row + 1, TOP)):
+                jumpers.append((max(row, next_row), slot(column), far))
+                near_end = OPPOSITE[far_end]
+            else:
+                near_end = arrival(places[group], index + 1, next_row > row)
 
-    # Turn the shunt's ts heads to the side where R_low has ts
-    ts_end = ends[main[-1][0]]
-    for name, column in zip(shunt, shunt_columns):
-        rows[MIDDLE].units[slot(column)] = name
-        rows[MIDDLE].heads[(slot(column), ts_end)] = "ts"
-        rows[MIDDLE].heads[(slot(column), OPPOSITE[ts_end])] = "vb"
+    # Turn each shunt unit's ts head to the end where R_low's ts lies, or the lower end
+    ts_row = places["R_low"][len(main) - 1][0]
+    ts_end = ends[main[-1][0]][1]
+    for name, (row, column) in zip(shunt, [(UPPER, -MAIN_COLUMN), (LOWER, MAIN_COLUMN)]):
+        end = ts_end if row == ts_row else BOTTOM
+        rows[row].units[slot(column)] = name
+        rows[row].heads[(slot(column), end)] = "ts"
+        rows[row].heads[(slot(column), OPPOSITE[end])] = "vb"
 
-    # Fill the dummy columns and the spare places of the outer rows
-    spare = iter(dummies)
+    # Fill the dummy rows, the dummy columns and the spare places
+    spare_units = iter(dummies)
     for index, row in enumerate(rows):
-        taken = list(range(DUMMY_COLUMNS)) + list(range(columns - DUMMY_COLUMNS, columns))
-        if index != MIDDLE:
-            taken += [slot(-half), slot(half)]
+        if index in ACTIVE:
+            taken = list(range(DUMMY_COLUMNS)) + list(range(columns - DUMMY_COLUMNS, columns))
+            taken += [slot(c) for c, value in labels[index].items() if value == "d"]
+        else:
+            taken = range(columns)
         for place in taken:
-            row.units[place] = next(spare)
+            row.units[place] = next(spare_units)
             row.heads[(place, TOP)] = row.heads[(place, BOTTOM)] = "vss"
+
+    # Take ground heads inside the outer active rows' far ends to the dummy rows
+    for row, end, step in ((LOWER, BOTTOM, LOWER), (UPPER, TOP, ROOF)):
+        for (place, side), net in rows[row].heads.items():
+            if side == end and net == "vss" and DUMMY_COLUMNS <= place < columns - DUMMY_COLUMNS:
+                jumpers.append((step, place, "vss"))
     return rows, columns, jumpers
 
 
-def assign_tracks(segments):
+def arrival(places, index, upward):
+    """Picks the near end of the first unit of a run in a new row that no jumper reaches.
+
+    The run ends where its next step needs it, if that step is a jumper, else the run starts
+    at the end nearer to the row it came from."""
+    row = places[index][0]
+    count = 1
+    while index + count < len(places) and places[index + count][0] == row:
+        count += 1
+    start = BOTTOM if upward else TOP
+    if index + count < len(places):
+        next_row, next_column = places[index + count]
+        last_column = places[index + count - 1][1]
+        if next_column == last_column and abs(next_row - row) == 1:
+            wanted = BOTTOM if next_row < row else TOP
+            start = wanted if count % 2 == 0 else OPPOSITE[wanted]
+    return start
+
+
+def assign_tracks(segments, where):
     """Gives every segment of one row end the lowest track that is free over its span."""
     last = [None] * TRACKS
     for segment in sorted(segments, key=lambda item: (item["span"][0], item["span"][1])):
@@ -230,7 +298,44 @@ def assign_tracks(segments):
                 last[track] = high
                 break
         else:
-            raise ValueError(f"{NAME}: more than {TRACKS} tracks needed at slot {low}")
+            raise ValueError(f"{NAME}: more than {TRACKS} tracks needed at slot {low} of {where}")
+
+
+def components(segments, jumpers):
+    """Groups the segments of each net into the sets that metal1 jumpers already join."""
+    parent = {key: key for key in segments}
+
+    def find(key):
+        while parent[key] != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    for row, slot, net in jumpers:
+        if net == "vss":
+            continue
+        upper, lower = (row, BOTTOM, net), (row - 1, TOP, net)
+        if upper not in segments or lower not in segments:
+            raise ValueError(f"{NAME}: jumper of {net} at slot {slot} has no head at one end")
+        parent[find(upper)] = find(lower)
+    groups = {}
+    for key in segments:
+        groups.setdefault(key[2], {}).setdefault(find(key), []).append(key)
+    return {net: sorted(sorted(keys, key=level) for keys in found.values()) for net, found in groups.items()}
+
+
+def level(key):
+    """Orders row ends bottom up."""
+    return 2 * key[0] + (key[1] == TOP)
+
+
+def heads_of(segment):
+    return [slot for cluster in segment["clusters"] for slot in cluster]
+
+
+def distance(x, segment):
+    """Distance in slots from x to the nearest head of a segment."""
+    return min(abs(x - slot) for slot in heads_of(segment))
 
 
 def build():
@@ -265,16 +370,26 @@ def build():
     count = sum(len(row.units) for row in rows)
     if count != len(circuit.instances):
         raise ValueError(f"{NAME}: placed {count} of {len(circuit.instances)} units")
-    print(f"placed {count} units in 3 rows of {columns}, pitch {PITCH} um")
+    print(f"placed {count} units in {len(rows)} rows of {columns}, pitch {PITCH} um")
 
     # Print the rows top first, one letter a unit
-    letters = [("XR2A", "A"), ("XR2B", "B"), ("XRREF", "R"), ("XRM", "M"), ("XRT", "T"), ("XRP", "P"), ("XRD", "d")]
-    for label, row in zip(("upper ", "middle", "lower "), reversed(rows)):
-        text = "".join(next(letter for prefix, letter in letters if re.fullmatch(prefix + r"\d+", row.units[slot]))
+    for index in reversed(range(len(rows))):
+        units = rows[index].units
+        text = "".join(next(letter for prefix, letter in LETTERS if re.fullmatch(prefix + r"\d+", units[slot]))
                        for slot in range(columns))
-        print(f"{label} {text}")
+        print(f"{ROW_NAMES[index]} {text}")
 
-    # Report the centroid of each matched group
+    # Count each group's units in every active row
+    print("units per row      upper        middle       lower")
+    for group, pattern in GROUPS:
+        counts = [sum(1 for name in rows[index].units.values() if re.fullmatch(pattern, name))
+                  for index in reversed(ACTIVE)]
+        total = sum(counts)
+        print(f"  {group:6s} " + "".join(f"{n:4d} ({100 * n / total:4.1f}%)" for n in counts) + f"  of {total}")
+        if group in ("R2A", "R2B", "Rref", "R_low") and max(counts) - min(counts) > 1:
+            raise ValueError(f"{NAME}: {group} is not shared evenly over the rows")
+
+    # Report the centroid of each matched group and its offset from Rref's
     centroids = {}
     for group, pattern in GROUPS:
         points = [(slot * PITCH + (ux0 + ux1) / 2, row.y + (uy0 + uy1) / 2)
@@ -285,17 +400,18 @@ def build():
         print(f"centroid {group:6s} x = {x:8.3f} um, y = {y:7.3f} um ({len(points)} units)")
     reference = centroids["Rref"]
     for group, (x, y) in centroids.items():
-        if group != "Rref":
-            print(f"{group} lies {abs(x - reference[0]):.3f} um in x and {abs(y - reference[1]):.3f} um in y from Rref")
-    for group in ("R2A", "R2B"):
-        if max(abs(a - b) for a, b in zip(centroids[group], reference)) > 0.001:
+        if group == "Rref":
+            continue
+        dx, dy = x - reference[0], y - reference[1]
+        print(f"{group} lies {dx:+.3f} um in x and {dy:+.3f} um in y from Rref "
+              f"({dx / PITCH:+.3f} and {dy / PITCH:+.3f} pitches)")
+        if max(abs(dx), abs(dy)) > 0.001:
             raise ValueError(f"{NAME}: the centroids of {group} and Rref differ")
 
     # Close a ground ring round the array
-    bottom, middle, top = rows
+    bottom, top = rows[0], rows[-1]
     x_left = x_of(-1)
     x_right = x_of(columns)
-    x_side = snap(x_right + SIDE_X)
     y_floor = snap(bottom.y + uy0 - RAIL_DROP)
     y_ceiling = snap(top.y + uy1)
     y_riser = snap(y_ceiling + RISER_Y)
@@ -303,9 +419,10 @@ def build():
     devices.wire(cell, "met1", (x_left, y_floor), (x_left, y_riser), WIDE)
     devices.wire(cell, "met1", (x_right, y_floor), (x_right, middle_y(top, TOP)), WIDE)
 
-    # Join neighbouring heads of one net with metal1 bars, and take ground to the ring or floor
+    # Join neighbouring heads of one net with metal1 bars, and ground runs to the ring
+    ground = {(index, slot) for index, slot, net in jumpers if net == "vss"}
     segments = {}
-    bars = drops = 0
+    bars = 0
     for index, row in enumerate(rows):
         for end in (TOP, BOTTOM):
             nets = {}
@@ -331,16 +448,14 @@ def build():
                         devices.wire(cell, "met1", (start, y), (stop, y), BAR_WIDTH)
                         bars += 1
                 if net == "vss":
+                    step = index if end == BOTTOM else index + 1
                     for cluster in clusters:
-                        if cluster[0] == 0 or cluster[-1] == columns - 1:
-                            continue
-                        if index != LOWER or end != BOTTOM:
+                        if cluster[0] != 0 and cluster[-1] != columns - 1 and \
+                                any((step, slot) not in ground for slot in cluster):
                             raise ValueError(f"{NAME}: ground head at slot {cluster[0]} has no path to the ring")
-                        devices.wire(cell, "met1", (x_of(cluster[0]), y), (x_of(cluster[0]), y_floor), BAR_WIDTH)
-                        drops += 1
                     continue
-                segments[(index, end, net)] = {"clusters": clusters, "exit": None, "side": False}
-    print(f"drew {bars} bars and {drops} drops to the floor")
+                segments[(index, end, net)] = {"clusters": clusters, "points": []}
+    print(f"drew {bars} bars")
 
     # Step between rows in one column on metal1
     for index, slot, net in jumpers:
@@ -348,33 +463,71 @@ def build():
                      (x_of(slot), middle_y(rows[index - 1], TOP)), BAR_WIDTH)
     print(f"drew {len(jumpers)} jumpers between rows")
 
-    # Pick one exit a port, upper rows first, each in a column of its own
+    # Find the nets whose heads the jumpers leave in more than one piece
+    pieces = components(segments, jumpers)
+    split = {net: found for net, found in pieces.items() if len(found) > 1}
+
+    # Pick one exit a port, each in a column of its own. A port in several pieces leaves from
+    # its lowest row end, and its riser then picks up the pieces above it.
     used = set()
-    for net in circuit.ports:
-        if net == "vss":
-            continue
-        found = sorted((key for key in segments if key[2] == net), key=lambda key: (-key[0], key[1] != TOP))
-        if not found:
+    exits = {}
+    order = sorted((net for net in circuit.ports if net != "vss"), key=lambda net: (net not in split, net))
+    for net in order:
+        if net not in pieces:
             raise ValueError(f"{NAME}: port {net} has no head")
-        segment = segments[found[0]]
-        heads = [slot for cluster in segment["clusters"] for slot in cluster]
-        free = [slot for slot in heads if slot not in used]
-        if free:
-            column = free[0]
+        if net in split:
+            key = split[net][0][0]
+            others = [found[0] for found in split[net][1:]]
         else:
-            column = min((slot for slot in range(columns) if slot not in used), key=lambda slot: (abs(slot - heads[0]), slot))
-        segment["exit"] = column
+            key = max(pieces[net][0], key=level)
+            others = []
+        segment = segments[key]
+        heads = heads_of(segment)
+        free = [slot for slot in heads if slot not in used]
+        middle = (min(heads) + max(heads)) / 2
+
+        def cost(slot):
+            outside = max(0, min(heads) - slot, slot - max(heads))
+            return (outside, sum(distance(slot, segments[other]) for other in others), abs(slot - middle), slot)
+
+        column = min(free or [slot for slot in range(columns) if slot not in used], key=cost)
         used.add(column)
+        exits[net] = (key, column)
+        segment["exit"] = column
+        segment["points"].append(column)
+        for other in others:
+            segments[other]["riser"] = column
+            segments[other]["points"].append(column)
 
-    # Put one via on each cluster, on the exit where the cluster holds it
+    # Join the pieces of every other net with a metal3 link in a half column between units
+    links = []
+    for net, found in split.items():
+        if net in circuit.ports:
+            continue
+        keys = [found_keys[0] for found_keys in found]
+        low, high = min(level(key) for key in keys), max(level(key) for key in keys)
+        busy = [link["x"] for link in links if link["low"] <= high and low <= link["high"]]
+        candidates = [slot + 0.5 for slot in range(columns - 1) if slot + 0.5 not in busy]
+        x = min(candidates, key=lambda x: (sum(distance(x, segments[key]) for key in keys), x))
+        links.append({"net": net, "x": x, "low": low, "high": high, "keys": keys})
+        for key in keys:
+            segments[key]["link"] = x
+            segments[key]["points"].append(x)
+    print(f"joined {len(split)} nets across rows: " + ", ".join(sorted(split)))
+
+    # Put one via on each cluster, where an exit or link column falls on it if one does
     for segment in segments.values():
-        segment["vias"] = [segment["exit"] if segment["exit"] in cluster else cluster[0] for cluster in segment["clusters"]]
-
-    # Tie vb's heads in the middle row to R2B's head in the upper row down the right-hand side
-    side = [key for key in segments if key[2] == "vb"]
-    if len({key[0] for key in side}) > 1:
-        for key in side:
-            segments[key]["side"] = True
+        targets = segment["points"]
+        vias = []
+        for cluster in segment["clusters"]:
+            inside = [slot for slot in cluster if slot in targets]
+            if inside:
+                vias.append(inside[0])
+                continue
+            others = [slot for other in segment["clusters"] if other is not cluster for slot in other] + targets
+            centre = sum(others) / len(others) if others else cluster[0]
+            vias.append(min(cluster, key=lambda slot: (abs(slot - centre), slot)))
+        segment["vias"] = vias
 
     # Give every segment of a row end its track
     for index, row in enumerate(rows):
@@ -383,43 +536,44 @@ def build():
             for (row_index, side_end, net), segment in segments.items():
                 if row_index != index or side_end != end:
                     continue
-                points = segment["vias"] + ([segment["exit"]] if segment["exit"] is not None else [])
-                high = columns + 1 if segment["side"] else max(points)
-                if len(points) == 1 and not segment["side"] and segment["exit"] is None:
+                points = segment["vias"] + segment["points"]
+                if len(set(points)) == 1 and not segment["points"]:
                     continue
-                segment["span"] = (min(points), high)
+                segment["span"] = (min(points), max(points))
                 local.append(segment)
-            assign_tracks(local)
-    depth = max(segment.get("track", 0) for segment in segments.values()) + 1
-    print(f"routed {sum(1 for s in segments.values() if 'track' in s)} metal2 segments on at most {depth} tracks a row end")
+            assign_tracks(local, f"{ROW_NAMES[index].strip()} {end}")
+    routed = [segment for segment in segments.values() if "track" in segment]
+    depth = max(segment["track"] for segment in routed) + 1
+    print(f"routed {len(routed)} metal2 segments on at most {depth} tracks a row end")
 
-    # Draw the segments, the side link and the exits
+    # Draw the segments, their vias and the exits
     pins = {}
-    side_levels = []
     for (index, end, net), segment in segments.items():
         if "track" not in segment:
             continue
-        row = rows[index]
-        y = track_y(row, end, segment["track"])
+        y = track_y(rows[index], end, segment["track"])
+        segment["y"] = y
         low, high = segment["span"]
-        stop = x_side if segment["side"] else x_of(high)
-        if stop > x_of(low):
-            devices.wire(cell, "met2", (x_of(low), y), (stop, y), TRACK_WIDTH)
+        if high > low:
+            devices.wire(cell, "met2", (x_of(low), y), (x_of(high), y), TRACK_WIDTH)
         for slot in segment["vias"]:
-            if slot != segment["exit"]:
+            if slot not in segment["points"]:
                 devices.via_stack(cell, x_of(slot), y)
-        if segment["side"]:
-            devices.via_stack(cell, x_side, y, "met2", "met3")
-            side_levels.append(y)
-        if segment["exit"] is not None:
+        for point in segment["points"]:
+            x = x_of(point)
+            devices.via_stack(cell, x, y, "met1" if point in segment["vias"] else "met2", "met3")
+        if "exit" in segment:
             x = x_of(segment["exit"])
-            devices.via_stack(cell, x, y, "met1" if segment["exit"] in segment["vias"] else "met2", "met3")
             devices.wire(cell, "met3", (x, y), (x, y_riser), WIDE)
             devices.via_stack(cell, x, y_riser, "met2", "met3")
             pins[net] = x
-    if side_levels:
-        devices.wire(cell, "met3", (x_side, min(side_levels)), (x_side, max(side_levels)), WIDE)
-        print("tied vb down the right-hand side")
+
+    # Draw the metal3 links
+    for link in links:
+        ys = [segments[key]["y"] for key in link["keys"]]
+        x = x_of(link["x"])
+        devices.wire(cell, "met3", (x, min(ys)), (x, max(ys)), WIDE)
+    print(f"drew {len(links)} metal3 links in half columns")
 
     # Bring the ground ring up to its pin
     y_top = snap(y_riser + WIDE / 2 + METAL3_CLEAR + WIDE)
