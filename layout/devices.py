@@ -562,20 +562,24 @@ def _distance(rectangle, segment):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def report_matching(cell, groups, minimum=3.0):
-    """Prints each matched group's member centroids and gate-to-n-well-edge distances.
+def report_matching(cell, groups, minimum=3.0, along=False, spread=1.0):
+    """Prints each matched group's member centroids, gate areas and gate-to-n-well-edge distances.
 
     groups maps a group name to {member: [gdstk.Reference, ...]}. Every gate of a group must
-    lie at least minimum um from the edge of any n-well, and every member at the same distance,
-    or a ValueError is raised after the report."""
+    lie at least minimum um from the edge of any n-well, and every member's nearest gate at the
+    same distance, or a ValueError is raised after the report. With along, the members' nearest
+    gates must also lie within spread um of each other in their distance to the vertical well
+    edges (x) and, separately, to the horizontal ones (y)."""
     edges = _well_edges(cell)
+    vertical = [edge for edge in edges if edge[0][0] == edge[1][0]]
+    horizontal = [edge for edge in edges if edge[0][1] == edge[1][1]]
     failures = []
     for name, members in groups.items():
         print(f"matching: {name}")
-        spreads = {}
+        nearest, across_x, across_y = {}, {}, {}
         for member, references in members.items():
             area = sx = sy = 0.0
-            nearest = None
+            gaps = []
             for reference in references:
                 for gate in _gates(reference):
                     (x0, y0), (x1, y1) = gate.bounding_box()
@@ -584,17 +588,26 @@ def report_matching(cell, groups, minimum=3.0):
                     sx += size * (x0 + x1) / 2
                     sy += size * (y0 + y1) / 2
                     rectangle = (nm(x0), nm(y0), nm(x1), nm(y1))
-                    gap = min(_distance(rectangle, edge) for edge in edges) / 1000
-                    nearest = gap if nearest is None else min(nearest, gap)
-            spreads[member] = nearest
+                    gaps.append([min(_distance(rectangle, edge) for edge in group) / 1000
+                                 for group in (edges, vertical, horizontal)])
+            nearest[member] = min(gap[0] for gap in gaps)
+            across_x[member] = min(gap[1] for gap in gaps)
+            across_y[member] = min(gap[2] for gap in gaps)
             print(f"  {member:8s} centroid ({sx / area:8.3f}, {sy / area:8.3f}) um, "
-                  f"gate area {area:7.1f} um2, nearest n-well edge {nearest:6.3f} um")
-        smallest = min(spreads.values())
+                  f"gate area {area:7.1f} um2, nearest n-well edge {nearest[member]:6.3f} um "
+                  f"(x {across_x[member]:6.3f}, y {across_y[member]:6.3f})")
+        smallest = min(nearest.values())
         print(f"  smallest gate-to-n-well-edge distance {smallest:.3f} um")
+        x_spread = max(across_x.values()) - min(across_x.values())
+        y_spread = max(across_y.values()) - min(across_y.values())
+        print(f"  spread of the nearest gates' well distances: x {x_spread:.3f} um, y {y_spread:.3f} um")
         if smallest < minimum - 1e-6:
             failures.append(f"{name} has a gate {smallest:.3f} um from an n-well edge")
-        if max(spreads.values()) - smallest > 0.0025:
+        if max(nearest.values()) - smallest > 0.0025:
             failures.append(f"{name} members sit at unequal n-well distances")
+        if along and max(x_spread, y_spread) > spread + 1e-6:
+            failures.append(f"{name} members' well distances differ by {x_spread:.3f} um in x "
+                            f"and {y_spread:.3f} um in y")
     if failures:
         raise ValueError("; ".join(failures))
 

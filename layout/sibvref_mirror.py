@@ -19,7 +19,6 @@ OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 
 UNITS = ["XM1", "XM2", "XM3", "XM4"]
 DUMMIES = ["XMD1", "XMD2"]
-BRANCH_ORDER = [0, 1, 2, 3, 3, 2, 1, 0]
 RESISTOR_DUMMIES = ["XRSD1", "XRSD2"]
 
 UNIT_PITCH = 1.2
@@ -33,6 +32,8 @@ CHANNEL_CLEARANCE = 0.45
 STUB = 1.2
 VIA_DROP = 0.85
 WELL_CLEARANCE = 3.0
+VC_OFFSET = 1.2
+BIAS_GAP = 2.5
 
 
 def via(cell, x, y):
@@ -175,43 +176,47 @@ def strap_dummy(cell, spot):
     strap_source(cell, spot)
 
 
-def build():
-    circuit = netlist.read(CELL)
+def build(circuit=None):
+    circuit = circuit or netlist.read(CELL)
     inst = circuit.instances
     cell = gdstk.Cell(CELL)
 
     # Size the devices from the netlist
-    unit = inst[UNITS[0]]
-    for name in UNITS[1:]:
-        assert inst[name].params == unit.params, f"{name} differs from {UNITS[0]} in size"
-    finger = unit.params["w"] / 2
+    units = [name for name in UNITS if name in inst]
+    count = len(units)
+    unit = inst[units[0]]
+    for name in units[1:]:
+        assert inst[name].params == unit.params, f"{name} differs from {units[0]} in size"
+    finger = unit.params["w"] / count
     unit_device = devices.mosfet(unit.model, finger, unit.params["l"])
-    dummy = inst[DUMMIES[0]]
-    dummy_fingers = round(dummy.params["w"] / finger)
-    dummy_device = devices.mosfet(dummy.model, dummy.params["w"], dummy.params["l"], nf=dummy_fingers)
+    for name in DUMMIES:
+        assert inst[name].params["l"] == unit.params["l"], f"{name} differs from {units[0]} in length"
+    dummy_width = sum(inst[name].params["w"] for name in DUMMIES)
+    assert abs(dummy_width - 2 * count * finger) < 1e-6, "the dummies must fill both ends of every row"
     cascode_of = {}
-    for name in UNITS:
+    for name in units:
         drain = inst[name].nodes[0]
         cascode_of[name] = next(c for c in inst.values() if c.name.upper().startswith("XMC") and c.nodes[2] == drain)
     cascode_device = {}
     for name, item in cascode_of.items():
-        cascode_device[name] = devices.mosfet(item.model, item.params["w"] / 2, item.params["l"])
+        cascode_device[name] = devices.mosfet(item.model, item.params["w"] / count, item.params["l"])
 
     def single(name):
         item = inst[name]
         return devices.mosfet(item.model, item.params["w"], item.params["l"])
 
     # Order the degeneration strings across the array
-    strings = [chain(circuit, f"XRS{index + 1}_", "vdd") for index in range(len(UNITS))]
+    strings = [chain(circuit, f"XRS{index + 1}_", "vdd") for index in range(count)]
     per_branch = len(strings[0])
     assert per_branch % 2 == 0, "each string must start and end at the bottom of the array"
-    pattern = BRANCH_ORDER * (per_branch // 2)
+    branch_order = list(range(count)) + list(reversed(range(count)))
+    pattern = branch_order * (per_branch // 2)
     resistor = inst[strings[0][0][0].name.upper()]
     unit_resistor = devices.res_high_po(resistor.params["l"], resistor.params["w"])
     dummy_resistor = inst[RESISTOR_DUMMIES[0]]
     dummy_resistor_device = devices.res_high_po(dummy_resistor.params["l"], dummy_resistor.params["w"])
     array = [(RESISTOR_DUMMIES[0], None)]
-    taken = [0] * len(UNITS)
+    taken = [0] * count
     for branch in pattern:
         array.append((branch, strings[branch][taken[branch]]))
         taken[branch] += 1
@@ -239,26 +244,38 @@ def build():
         array_spots.append(Spot(device, array_x + index * UNIT_PITCH))
     array_right = array_spots[-1].x + unit_resistor.cell.bounding_box()[1][0]
 
-    slot_names = [DUMMIES[0]] + UNITS + UNITS[::-1] + [DUMMIES[1]]
-    slots = []
-    x = array_right + ARRAY_GAP - dummy_device.cell.bounding_box()[0][0]
-    for name in slot_names:
-        device = dummy_device if name in DUMMIES else unit_device
-        slots.append(Spot(device, x))
-        x += device.pins["b_right"].x - device.pins["b"].x
+    # Split every unit into one finger a row, in a Latin square
+    # Row r holds the units in the order r, r + 1, ... (mod count), so every unit has one finger
+    # in each row and each column and so its nearest gates lie as far from every well edge as
+    # any other unit's. A dummy finger closes each row at either end.
+    square = [[units[(row + column) % count] for column in range(count)] for row in range(count)]
+    pitch = unit_device.pins["b_right"].x - unit_device.pins["b"].x
+    left = array_right + ARRAY_GAP - unit_device.cell.bounding_box()[0][0]
+    rows = []
+    for names in square:
+        rows.append([Spot(unit_device, left + index * pitch) for index in range(count + 2)])
+    print("mirror units by row, top first (D dummy):")
+    for names in reversed(square):
+        print("  D " + " ".join(name[2:] for name in names) + " D")
 
-    # Stack each cascode on its own unit's column
+    # Stack each cascode finger on its own unit finger
     cascodes = []
-    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
-        device = cascode_device[name]
-        shift = unit_device.pins["d"].x - device.pins["s"].x
-        cascodes.append((Spot(device, spot.x + shift), cascode_of[name]))
-    last_tap = slots[-1].x + dummy_device.pins["b_right"].x
+    for names, spots in zip(square, rows):
+        line = []
+        for name, spot in zip(names, spots[1:-1]):
+            device = cascode_device[name]
+            shift = unit_device.pins["d"].x - device.pins["s"].x
+            line.append((Spot(device, spot.x + shift), cascode_of[name]))
+        cascodes.append(line)
+    first_tap = rows[0][0].px("b")
+    last_tap = rows[0][-1].x + unit_device.pins["b_right"].x
+    vc_column = last_tap + VC_OFFSET
+    left_column = snap(first_tap - TRACK)
 
     def after(tap, device, gap=DEVICE_GAP):
         return tap + gap - device.pins["b"].x
 
-    m5 = Spot(single("XM5"), after(last_tap, single("XM5")))
+    m5 = Spot(single("XM5"), after(last_tap, single("XM5"), BIAS_GAP))
     m6 = Spot(single("XM6"), m5.x + m5.device.pins["b_right"].x - m5.device.pins["b"].x)
     mt = Spot(single("XMT"), after(m6.x + m6.device.pins["b_right"].x, single("XMT")))
     mcb = Spot(single("XMCB"), after(mt.x + mt.device.pins["b_right"].x, single("XMCB")))
@@ -268,14 +285,33 @@ def build():
         sinks.append(Spot(single(name), x))
         x += single(name).pins["b_right"].x - single(name).pins["b"].x
     ground_column = sinks[-1].x + sinks[-1].device.pins["b_right"].x + 1.5
-    vc_column = slots[-1].x + 3.0
-    print(f"placed {len(slots)} mirror slots from x = {slots[0].x:.2f} um to {last_tap:.2f} um")
+    print(f"placed {count} rows of {count + 2} mirror fingers from x = {first_tap:.2f} um to {last_tap:.2f} um")
 
-    # Collect the pins of the channel under the rows
+    # Give every column's gates a few vertical met1 lines
+    # The lines join the rows' sources, drains, outputs, gates and cascode gates. Each runs over all
+    # rows of its column, so it crosses one finger of every unit.
+    source_net = {name: inst[name].nodes[2] for name in units}
+    drain_net = {name: inst[name].nodes[0] for name in units}
+    output_net = {name: cascode_of[name].nodes[0] for name in units}
+    gate_net = inst[units[0]].nodes[1]
+    cascode_gate_net = cascode_of[units[0]].nodes[1]
+    lines = [[source_net[name], drain_net[name], output_net[name]] for name in units]
+    lines[1 % count].append(gate_net)
+    lines[2 % count].append(cascode_gate_net)
+    vertical = {}
+    for column, nets in enumerate(lines):
+        spot = rows[0][column + 1]
+        centre = (spot.px("s") + spot.px("d")) / 2
+        for index, net in enumerate(nets):
+            vertical[net] = snap(centre + (index - (len(nets) - 1) / 2) * TRACK)
+
+    # Collect the pins of the channel under the first row
     below = Channel(-1)
     above_array = Channel(+1)
     between = Channel(+1)
-    outputs = Channel(+1)
+    sources = [below] + [Channel(-1) for _ in range(count - 1)]
+    drains = [Channel(+1) for _ in range(count)]
+    outputs = [Channel(+1) for _ in range(count)]
 
     for index, (key, link) in enumerate(array):
         spot = array_spots[index]
@@ -289,9 +325,7 @@ def build():
         above_array.add(top, spot.px("b"), lambda s=spot: s.centre("b")[1])
 
     below.add("vdd", supply_column, lambda: band_spots[len(long_strings[0]) - 1].centre("b")[1])
-    below.add("vdd", slots[0].px("b"), lambda: slots[0].centre("b")[1])
-    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
-        below.add(inst[name].nodes[2], spot.px("s"), lambda s=spot: s.centre("s")[1])
+    below.add("vdd", first_tap, lambda: rows[0][0].centre("b")[1])
     for spot, name in ((m5, "XM5"), (m6, "XM6")):
         below.add(inst[name].nodes[2], spot.px("s"), lambda s=spot: s.centre("s")[1])
     band_right_pad = long_device.pins["a"]
@@ -303,9 +337,27 @@ def build():
     below.add("vss", sinks[-1].px("b_right"), lambda: sinks[-1].centre("b_right")[1])
     below.add("vss", ground_column, lambda: below.y("vss"))
 
-    # Collect the pins between the mirror and cascode rows
-    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
-        between.add(inst[name].nodes[0], spot.px("d"), lambda s=spot: s.centre("d")[1])
+    # Collect the sources, drains and outputs of every row
+    for row, (names, spots) in enumerate(zip(square, rows)):
+        channel = sources[row]
+        for name, spot in zip(names, spots[1:-1]):
+            channel.add(source_net[name], spot.px("s"), lambda s=spot: s.centre("s")[1])
+        for name in units:
+            net = source_net[name]
+            channel.add(net, vertical[net], lambda c=channel, n=net: c.y(n))
+        for name, spot in zip(names, spots[1:-1]):
+            net = drain_net[name]
+            drains[row].add(net, spot.px("d"), lambda c=drains[row], n=net: c.y(n))
+        for name in units:
+            net = drain_net[name]
+            drains[row].add(net, vertical[net], lambda c=drains[row], n=net: c.y(n))
+        for spot, item in cascodes[row]:
+            outputs[row].add(item.nodes[0], spot.px("d"), lambda s=spot: s.centre("d")[1])
+        for name in units:
+            net = output_net[name]
+            outputs[row].add(net, vertical[net], lambda c=outputs[row], n=net: c.y(n))
+
+    # Collect the bias pins beside the square
     between.add(inst["XM5"].nodes[0], m5.px("d"), lambda: m5.centre("d")[1])
     between.add(inst["XMN1"].nodes[0], sinks[0].px("d"), lambda: sinks[0].centre("d")[1])
     for spot, name in zip(sinks[1:], ("XMN2", "XMN3")):
@@ -315,26 +367,24 @@ def build():
     between.add(inst["XMCB"].nodes[0], mcb.px("d"), lambda: mcb.centre("d")[1])
     between.add(inst["XMCB"].nodes[0], vc_column, lambda: between.y(inst["XMCB"].nodes[0]))
 
-    for spot, item in cascodes:
-        outputs.add(item.nodes[0], spot.px("d"), lambda s=spot: s.centre("d")[1])
-
     below_count = below.allocate()
     above_count = above_array.allocate()
     between_count = between.allocate()
-    output_count = outputs.allocate()
-    print(f"channels: {below_count} tracks below, {between_count} between the rows, "
-          f"{output_count} over the cascodes, {above_count} over the array")
+    source_counts = [channel.allocate() for channel in sources[1:]]
+    drain_counts = [channel.allocate() for channel in drains]
+    output_counts = [channel.allocate() for channel in outputs]
+    print(f"channels: {below_count} tracks below, {between_count} beside the square, "
+          f"{above_count} over the array, {source_counts} under rows 1 to {count - 1}, "
+          f"{drain_counts} over the unit rows, {output_counts} over the cascode rows")
 
-    # Place rows along y
+    # Place the first row and the bias devices along y
     for row, spot in enumerate(band_spots):
         spot.place(cell, 0.29 + row * BAND_PITCH)
     band_top = band_spots[-1].box("a")[3]
     below_low = band_top + CHANNEL_CLEARANCE + PAD / 2
     below_base = snap(below_low + (below_count - 1) * TRACK)
     mirror_y = below_base + PAD / 2 + CHANNEL_CLEARANCE - unit_device.pins["s"].box[1]
-    for spot in slots:
-        spot.place(cell, mirror_y)
-    gate_y = slots[1].centre("g")[1]
+    gate_y = mirror_y + unit_device.pins["g"].y
     for spot in (m5, m6):
         spot.place(cell, gate_y - spot.device.pins["g"].y)
     mt.place(cell, mirror_y)
@@ -345,24 +395,44 @@ def build():
     array_y = below_base + PAD / 2 + CHANNEL_CLEARANCE - unit_resistor.pins["a"].box[1]
     for spot in array_spots:
         spot.place(cell, array_y)
-    between_base = snap(mirror_y + unit_device.pins["d"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
-    between_far = between_base + (between_count - 1) * TRACK
-    # Align the cascodes at the top of their diffusion
+    bias = [m5, m6, mt, mcb] + sinks
+    between_base = snap(max(spot.box(pin)[3] for spot in bias for pin in ("d", "g")) + CHANNEL_CLEARANCE + PAD / 2)
+    above_base = snap(array_y + unit_resistor.pins["b"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
+
+    # Place the rows upwards, each unit row with its drain channel, cascodes and output channel above it
     # A narrower cascode is placed with its diffusion top level with the others, to keep its
     # gate pad, drain bus and n-well distance equal. Its centroid sits half the difference higher.
     widest = max(cascode_device.values(), key=lambda device: device.params["w"])
-    cascode_top = between_far + PAD / 2 + CHANNEL_CLEARANCE - widest.pins["s"].box[1] + widest.params["w"]
-    for spot, _ in cascodes:
-        spot.place(cell, cascode_top - spot.device.params["w"])
-    outputs_base = snap(max(spot.box("d")[3] for spot, _ in cascodes) + CHANNEL_CLEARANCE + PAD / 2)
-    above_base = snap(array_y + unit_resistor.pins["b"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
+    narrowest = min(device.params["w"] for device in cascode_device.values())
+    row_y, cascode_tops, drain_bases, output_bases, source_bases = [], [], [], [], [below_base]
+    y = mirror_y
+    for row in range(count):
+        row_y.append(snap(y))
+        for spot in rows[row]:
+            spot.place(cell, row_y[row])
+        drain_bases.append(snap(row_y[row] + unit_device.pins["d"].box[3] + CHANNEL_CLEARANCE + PAD / 2))
+        far = drain_bases[row] + (drain_counts[row] - 1) * TRACK
+        cascode_top = snap(far + PAD / 2 + CHANNEL_CLEARANCE - widest.pins["s"].box[1] + widest.params["w"])
+        cascode_tops.append(cascode_top)
+        for spot, _ in cascodes[row]:
+            spot.place(cell, cascode_top - spot.device.params["w"])
+        base = snap(max(spot.box("d")[3] for spot, _ in cascodes[row]) + CHANNEL_CLEARANCE + PAD / 2)
+        output_bases.append(base)
+        if row + 1 < count:
+            far = base + (output_counts[row] - 1) * TRACK + TRACK
+            source_bases.append(snap(far + (source_counts[row] - 1) * TRACK))
+            y = source_bases[-1] + PAD / 2 + CHANNEL_CLEARANCE - unit_device.pins["s"].box[1]
 
     # Draw the channels
-    below.draw(cell, below_base)
+    for channel, base in zip(sources, source_bases):
+        channel.draw(cell, base)
+    for channel, base in zip(drains, drain_bases):
+        channel.draw(cell, base)
+    for channel, base in zip(outputs, output_bases):
+        channel.draw(cell, base)
     between.draw(cell, between_base)
-    outputs.draw(cell, outputs_base)
     above_array.draw(cell, above_base)
-    top = snap(max(outputs.far(), above_array.far()) + PAD / 2 + CHANNEL_CLEARANCE + STUB)
+    top = snap(max(outputs[-1].far(), above_array.far(), between.far()) + PAD / 2 + CHANNEL_CLEARANCE + STUB)
 
     # Join the long resistor rows at their ends
     for row in range(len(band_spots) - 1):
@@ -386,59 +456,103 @@ def build():
             rect(cell, "met1", x0, y0, x1, y1)
 
     # Tie the dummy transistors to vdd and strap the diodes
-    strap_dummy(cell, slots[0])
-    strap_dummy(cell, slots[-1])
+    for spots in rows:
+        strap_dummy(cell, spots[0])
+        strap_dummy(cell, spots[-1])
     for spot in (mt, mcb, sinks[0]):
         strap_diode(cell, spot)
     for spot in [mt, mcb] + sinks:
         strap_source(cell, spot)
 
-    # Run the gate line along the mirror row
-    gate_spots = slots[1:-1] + [m5, m6]
-    hline(cell, gate_y, gate_spots[0].px("g"), gate_spots[-1].px("g"))
-    for spot in gate_spots:
-        via(cell, spot.px("g"), gate_y)
+    # Run a gate line along every unit row, the first one on to the bias sources
+    gate_xs = [vertical[gate_net]]
+    for row, spots in enumerate(rows):
+        y = spots[1].centre("g")[1]
+        xs = [spot.px("g") for spot in spots[1:-1]]
+        if row == 0:
+            xs += [m5.px("g"), m6.px("g")]
+        hline(cell, y, min(xs + gate_xs), max(xs + gate_xs))
+        for x in xs + gate_xs:
+            via(cell, x, y)
 
-    # Run vdd through the taps of both pfet rows
-    taps = [spot.px("b") for spot in slots] + [last_tap]
-    for spot in (m5, m6, mt, mcb):
-        taps += [spot.px("b"), spot.px("b_right")]
-    hline(cell, rail_y, taps[0], max(taps))
-    for x in sorted(set(round(t, 3) for t in taps)):
-        via(cell, x, rail_y)
-    narrowest = min(spot.device.params["w"] for spot, _ in cascodes)
-    cascode_rail = snap(cascode_top - narrowest / 2)
-    cascode_taps = []
-    for spot, _ in cascodes:
-        cascode_taps += [spot.px("b"), spot.px("b_right")]
-    hline(cell, cascode_rail, cascode_taps[0], last_tap)
-    for x in cascode_taps + [last_tap]:
-        via(cell, x, cascode_rail)
-    vline(cell, last_tap, rail_y, cascode_rail)
+    # Run a cascode gate line along every cascode row, the first one out to the bias diode
+    cascode_gate_ys = []
+    for row, line in enumerate(cascodes):
+        y = line[0][0].centre("g")[1]
+        cascode_gate_ys.append(y)
+        xs = [spot.px("g") for spot, _ in line] + [vertical[cascode_gate_net]]
+        if row == 0:
+            xs.append(vc_column)
+            via(cell, vc_column, y)
+        hline(cell, y, min(xs), max(xs))
+        for spot, _ in line:
+            via(cell, spot.px("g"), y)
+        via(cell, vertical[cascode_gate_net], y)
+    vline(cell, vc_column, between.y(cascode_gate_net), cascode_gate_ys[0])
 
-    # Join the mirror drains to the cascode sources
-    for spot, (cascode_spot, _) in zip(slots[1:-1], cascodes):
-        vline(cell, spot.px("d"), spot.centre("d")[1], cascode_spot.centre("s")[1])
+    # Run vdd through the taps of every row
+    # Each unit row and each cascode row has its own metal2 rail. Two met1 lines at the outer
+    # taps join the rails, and the first rail runs on through the bias devices' taps. The left
+    # line stands off its tap, because the end dummy's gate strap runs up beside the tap.
+    rails = []
+    for row, spots in enumerate(rows):
+        y = snap(row_y[row] + finger / 2)
+        taps = [spot.px("b") for spot in spots] + [last_tap]
+        if row == 0:
+            for spot in (m5, m6, mt, mcb):
+                taps += [spot.px("b"), spot.px("b_right")]
+        hline(cell, y, left_column, max(taps))
+        for x in sorted(set(round(t, 3) for t in taps + [left_column])):
+            via(cell, x, y)
+        rails.append(y)
+    for row, line in enumerate(cascodes):
+        y = snap(cascode_tops[row] - narrowest / 2)
+        taps = [left_column, last_tap]
+        for spot, _ in line:
+            taps += [spot.px("b"), spot.px("b_right")]
+        hline(cell, y, left_column, last_tap)
+        for x in taps:
+            via(cell, x, y)
+        rails.append(y)
+    for x in (left_column, last_tap):
+        vline(cell, x, rails[0], max(rails))
 
-    # Run the cascode gate line out to the bias diode
-    cascode_gate_y = cascodes[0][0].centre("g")[1]
-    hline(cell, cascode_gate_y, cascodes[0][0].px("g"), vc_column)
-    for spot, _ in cascodes:
-        via(cell, spot.px("g"), cascode_gate_y)
-    via(cell, vc_column, cascode_gate_y)
-    vline(cell, vc_column, between.y(inst["XMCB"].nodes[0]), cascode_gate_y)
+    # Join every unit finger's drain to its cascode's source, across the drain channel
+    for spots, line in zip(rows, cascodes):
+        for spot, (cascode_spot, _) in zip(spots[1:-1], line):
+            vline(cell, spot.px("d"), spot.centre("d")[1], cascode_spot.centre("s")[1])
+
+    # Draw the vertical lines over the gates
+    low = rows[0][1].box("s")[1]
+    high = rows[-1][1].box("d")[3]
+    for net, x in vertical.items():
+        ys = [low, high]
+        if net in source_net.values():
+            ys += [channel.y(net) for channel in sources]
+        elif net in drain_net.values():
+            ys += [channel.y(net) for channel in drains]
+        elif net in output_net.values():
+            ys += [channel.y(net) for channel in outputs]
+        elif net == gate_net:
+            ys += [spots[1].centre("g")[1] for spots in rows]
+        else:
+            ys += cascode_gate_ys
+        vline(cell, x, min(ys), max(ys))
 
     # Collect the members of each matched group
     groups = {"mirror units": {}, "cascodes": {}}
-    for spot, name in zip(slots[1:-1], slot_names[1:-1]):
-        groups["mirror units"].setdefault(name, []).append(spot)
-    for spot, item in cascodes:
-        groups["cascodes"].setdefault(item.name.upper(), []).append(spot)
+    for names, spots in zip(square, rows):
+        for name, spot in zip(names, spots[1:-1]):
+            groups["mirror units"].setdefault(name, []).append(spot)
+    for line in cascodes:
+        for spot, item in line:
+            groups["cascodes"].setdefault(item.name.upper(), []).append(spot)
 
-    # Cover both pfet rows with one n-well
+    # Cover every pfet with one n-well
     # The well reaches 3 um past every matched gate. The kit's models carry no
     # well-proximity terms, so a gate near the edge would shift unseen in simulation.
-    pfets = slots + [m5, m6, mt, mcb] + [spot for spot, _ in cascodes]
+    pfets = [spot for spots in rows for spot in spots] + [m5, m6, mt, mcb]
+    pfets += [spot for line in cascodes for spot, _ in line]
     boxes = [spot.layer_box("nwell") for spot in pfets]
     gates = [gate for members in groups.values() for spots in members.values() for spot in spots for gate in spot.gates()]
     rect(cell, "nwell",
@@ -465,8 +579,9 @@ def build():
         "vt": (mt.px("d"), between.y(inst["XMT"].nodes[0])),
         "vss": (ground_column, below.y("vss")),
     }
-    for spot, item in cascodes[: len(UNITS)]:
-        risers[item.nodes[0]] = (spot.px("d"), outputs.y(item.nodes[0]))
+    for name in units:
+        net = output_net[name]
+        risers[net] = (vertical[net], outputs[-1].y(net))
     pins = {}
     for port in circuit.ports:
         x, y = risers[port]
@@ -479,9 +594,9 @@ def build():
 
     # Print the centroids and well distances of the matched groups
     devices.report_matching(cell, {
-        group: {name: [spot.reference for spot in spots] for name, spots in members.items()}
+        group: {name: [spot.reference for spot in spots] for name, spots in sorted(members.items())}
         for group, members in groups.items()
-    })
+    }, along=True)
     return cell, pins
 
 
