@@ -19,9 +19,9 @@ XS1 common en_b tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 
 * Input pair
 * gm/ID 19.0 at 0.013 uA/um, L=2, tt. W/L=40 holds Vsg to 0.64 V at ss 1.62 V -40 C with in at 0.86 V, which leaves the tail 0.12 V (0.07 V at sf).
-* The wells go to vdd because the body effect then lifts the common source 0.29 V above ve2 at fs 1.62 V 125 C,
-* which keeps the pair 0.26 V above its drains. L=2 gives the first stage a gain of about 65, which holds the
-* offset of stage1 against the mirror to 34 uV with vref selected at tt.
+* The wells go to vdd because the body effect then lifts the common source 0.29 V above ve2 at fs 1.62 V 125 C
+* with the passives low, which keeps the pair 0.26 V above its drains. L=2 gives the first stage a gain of about 65,
+* which holds the offset of stage1 against the mirror to 34 uV with vref selected at tt.
 XM1 drain1 gate1 common vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XM2 drain2 gate2 common vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
