@@ -10,10 +10,11 @@ DEVICES = [
     ("xmirror.xmt", "pfet_01v8_lvt"), ("xmirror.xmcb", "pfet_01v8_lvt"), ("xmirror.xmn1", "nfet_01v8"),
     ("xmirror.xmn2", "nfet_01v8"), ("xmirror.xmn3", "nfet_01v8"), ("xea.xmt1", "pfet_01v8_lvt"),
     ("xea.xmt2", "pfet_01v8_lvt"), ("xea.xma", "pfet_01v8_lvt"), ("xea.xmb", "pfet_01v8_lvt"),
-    ("xea.xmfa1", "nfet_01v8"), ("xea.xmfa2", "nfet_01v8"), ("xea.xmfb1", "nfet_01v8"),
-    ("xea.xmfb2", "nfet_01v8"), ("xea.xmca", "nfet_01v8"), ("xea.xmcb", "nfet_01v8"),
-    ("xea.xmla", "pfet_01v8_lvt"), ("xea.xmlb", "pfet_01v8_lvt"), ("xea.xmp2", "pfet_01v8_lvt"),
-    ("xea.xmn21", "nfet_01v8"), ("xea.xmn22", "nfet_01v8"), ("xea.xmbs", "pfet_01v8_lvt"),
+    ("xea.xmfa1", "nfet_01v8"), ("xea.xmfa2", "nfet_01v8"), ("xea.xmfa3", "nfet_01v8"),
+    ("xea.xmfa4", "nfet_01v8"), ("xea.xmfb1", "nfet_01v8"), ("xea.xmfb2", "nfet_01v8"),
+    ("xea.xmfb3", "nfet_01v8"), ("xea.xmfb4", "nfet_01v8"), ("xea.xmca", "nfet_01v8"),
+    ("xea.xmcb", "nfet_01v8"), ("xea.xmla", "pfet_01v8_lvt"), ("xea.xmlb", "pfet_01v8_lvt"),
+    ("xea.xmp2", "pfet_01v8_lvt"), ("xea.xmn21", "nfet_01v8"), ("xea.xmbs", "pfet_01v8_lvt"),
     ("xea.xmbc", "pfet_01v8_lvt"),
 ]
 

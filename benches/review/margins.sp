@@ -61,10 +61,18 @@ let ea_mfa1 = (abs(@m.xdut.xopen.xcore.xea.xmfa1.msky130_fd_pr__nfet_01v8[vds]) 
 echo "margin_ea_mfa1_mv = $&ea_mfa1"
 let ea_mfa2 = (abs(@m.xdut.xopen.xcore.xea.xmfa2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfa2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "margin_ea_mfa2_mv = $&ea_mfa2"
+let ea_mfa3 = (abs(@m.xdut.xopen.xcore.xea.xmfa3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfa3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfa3_mv = $&ea_mfa3"
+let ea_mfa4 = (abs(@m.xdut.xopen.xcore.xea.xmfa4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfa4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfa4_mv = $&ea_mfa4"
 let ea_mfb1 = (abs(@m.xdut.xopen.xcore.xea.xmfb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfb1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "margin_ea_mfb1_mv = $&ea_mfb1"
 let ea_mfb2 = (abs(@m.xdut.xopen.xcore.xea.xmfb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfb2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "margin_ea_mfb2_mv = $&ea_mfb2"
+let ea_mfb3 = (abs(@m.xdut.xopen.xcore.xea.xmfb3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfb3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfb3_mv = $&ea_mfb3"
+let ea_mfb4 = (abs(@m.xdut.xopen.xcore.xea.xmfb4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmfb4.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_ea_mfb4_mv = $&ea_mfb4"
 let ea_mca = (abs(@m.xdut.xopen.xcore.xea.xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmca.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "margin_ea_mca_mv = $&ea_mca"
 let ea_mcb = (abs(@m.xdut.xopen.xcore.xea.xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmcb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
@@ -77,8 +85,6 @@ let ea_mp2 = (abs(@m.xdut.xopen.xcore.xea.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]
 echo "margin_ea_mp2_mv = $&ea_mp2"
 let ea_mn21 = (abs(@m.xdut.xopen.xcore.xea.xmn21.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmn21.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "margin_ea_mn21_mv = $&ea_mn21"
-let ea_mn22 = (abs(@m.xdut.xopen.xcore.xea.xmn22.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xea.xmn22.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "margin_ea_mn22_mv = $&ea_mn22"
 let ea_mbs = (abs(@m.xdut.xopen.xcore.xea.xmbs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmbs.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "margin_ea_mbs_mv = $&ea_mbs"
 let ea_mbc = (abs(@m.xdut.xopen.xcore.xea.xmbc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xcore.xea.xmbc.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
