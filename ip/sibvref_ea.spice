@@ -43,7 +43,7 @@ XMLA xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3
 XMLB o1 xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * second stage, 3.3 uA
-* The PMOS runs near the load's Vsg, so o1 sits 75 to 100 mV above xa and the systematic offset
+* The PMOS runs near the load's Vsg, so o1 sits 70 to 100 mV above xa and the systematic offset
 * stays within 75 uV at every corner.
 XMP2 vg o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
