@@ -347,6 +347,51 @@ fallen to 6% by 10 mV. The ops' gmin and source stepping failed and their transi
 settled near the zero-current point, which is a solution once the start-up is open. The bench was put back to its landed form, with the start-up in place, from 0.85 to about 2
 times the current (doc/design_review.rst, R18).
 
+## Mirror units for the non-PTAT budget (design review R27, R30)
+
+The 40 um2 units left M3 0.46% sigma against M1 and M2 (review_mismatch, 30 samples at tt,
+schematic). Three times the area as W = 30, L = 4 gave only 0.343%, because the wider unit runs at
+a higher gm/ID and its degeneration resistors keep their own mismatch (about 0.2% of current a
+branch by the kit's res_high_po terms). W = 15, L = 8 gave 0.297% and W = 10, L = 12 0.259%, but
+the L = 12 units sat only 19 mV above saturation at ss, 1.62 V, -40 C, and M3 under 1 mV. W = 15,
+L = 8 was kept. Its units had 90 mV at ss, so the cascode gate was moved. Widening the cascode-gate
+diode raised vc, which raised the units' drains and took them to -37 mV (W = 0.7). Lengthening it
+lowers vc. L = 11 balanced the mirror but pushed MN3, the sink of the vc branch, 7 mV below
+saturation at sf. L = 10 leaves every unit and cascode at least 99.6 mV above saturation at ss,
+sf, fs and ff, and MN3 10 mV at sf (review_margins, schematic).
+
+## Resistor array rows (design review R37)
+
+With three active rows the trim string first took columns whose free middle-row places summed
+to an odd count, so no placement of R2A and R2B could balance about the centre. One string unit
+was moved by a column. RM split one, two and one over the rows runs its ts and RM_2 nets across the
+other groups at the row ends, and four metal2 tracks there were too few. A fifth track at the same
+pitch fixed it, after a small test cell with the track, the row risers and the half-column links
+passed DRC and LVS. By resistance R_low is mostly its main part, so 56% of R_low lies in the outer
+rows against R2's 65%, where the landed array had none.
+
+## Mirror as a Latin square (design review R37)
+
+The first cut stacked each cascode finger on its unit finger with nothing joining the fingers of
+one unit, so LVS saw four unit-and-cascode stacks that netgen cannot merge into one device. A
+drain channel over each unit row joins them. A vdd line beside the left end dummy's gate strap
+then ran 0.135 um from it (metal1 spacing, both DRC decks) and was moved 0.6 um out. The extra
+wiring raised vg's wire capacitance from 51 to 99 fF against about 3 pF of gate, and the phase
+margin at tt did not move (65.7 degrees, extracted).
+
+## Test buffer at the crossings (design review R38)
+
+With the pair's wells on its common source, the buffer read ve2 3.57 mV low at fs, 1.62 V, 125 C
+with the passives low (port bench, extracted core), because the pair's source sat only 72 to 80 mV
+above the drains that the NMOS load holds. The wells now go to vdd. The body effect lifts the
+common source 0.29 V above ve2 there, and the error fell to 0.31 mV. The first stage's gain of
+about 38 then left the offset between the output device's Vgs and the load's, which the swap of
+channel 5 cannot cancel, and the 20-sample mean of channels 3 and 5 reached -199 uV against 300.
+The pair was lengthened to L = 2 at the same W/L, which raises the gain to about 66 and brings the
+worst sample to -98 uV (extracted). The cost is the tail's headroom with vtemp (0.86 V) selected
+when cold: 0.12 V at ss and 0.074 V at sf, where the tail current falls from 1.70 to 1.45 uA. The
+buffer still tracks within 0.1 mV there.
+
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
