@@ -16,12 +16,14 @@ CELL = "sibvref_ea"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 
-# Every matched group is drawn in this order, D for a dummy
-PATTERN = "DABBAD"
+# Matched groups, upper row first, D for a dummy
+PAIR_ROWS = ("DABBAABBAD", "DBAABBAABD")
+QUAD_ROWS = ("DABD", "DBAD")
 
-# Pair cells and the finger width of the other devices in the pair's row (um)
+# Fingers of a pair cell, and the widest finger and cell of the supply rows (um)
 PAIR_FINGERS = 4
-UPPER_FINGER = 20.0
+SUPPLY_FINGER = 25.0
+SUPPLY_CELL = 26.0
 
 # Gates of matched devices keep this distance from the edge of the wells
 WELL_MARGIN = 3.0
@@ -31,19 +33,29 @@ WELL_GAP = 2.5
 # Floorplan steps (um)
 EDGE = 2.0
 DEVICE_GAP = 0.8
+BLOCK_GAP = 2.0
 LOAD_PITCH = 3.6
-LOAD_GATE_LINE = -1.0
-GROUP_GAP = 2.0
+LOAD_GATE_LINE = 1.0
+LOAD_MARGIN = 1.0
+
+# Folding sinks: dummy width, and the metal3 links between the two cells of a member
+SINK_DUMMY_WIDTH = 5.0
+LINK_PITCH = 1.0
+LINK_OFFSET = 0.6
+
+# Folding cascodes: cell pitch, side risers past the outer cells and the lower row's pin jogs
+CASCODE_PITCH = 5.0
+CASCODE_RISER = 2.5
+CASCODE_JOG = 1.5
 
 # A stack's n-diffusion must lie within 15 um of a contacted p-tap, and a stack has taps only
-# at its ends, so tap strips run beside every stack and no stack is wider than this (um)
+# at its ends, so tap strips run along every stack and no stack is wider than this (um)
 MAX_STACK_WIDTH = 24.0
 STRIP_GAP = 0.65
 STRIP_SPACE = 0.3
-HALF_TAP = devices.TAP_WIDTH / 2000
 RES_PITCH = 2.2
 
-# Rails over the upper row, tracks and ports (um)
+# Rails, tracks and ports (um)
 RAIL = (0.28, 0.8)
 TRACK = 0.8
 TRACK_WIDTH = 0.32
@@ -55,6 +67,12 @@ TOP_CLEARANCE = 3.0
 
 # Two metal2 lines of other nets keep this pitch, a via pad and a space
 MET2_PITCH = 0.5
+
+# A row faces up (pins above the diffusion) or down; mirrored cells are reflected in x
+ORIENT = {("up", False): (0, False), ("up", True): (2, True), ("down", False): (0, True), ("down", True): (2, False)}
+
+# Space from a track's centre to the metal1 of a row beside the channel
+TRACK_CLEAR = snap(0.16 + 0.14 + CLEAR + TRACK_WIDTH / 2)
 
 
 def turn(point, rotation, flip):
@@ -94,6 +112,10 @@ class Placed:
         cell.add(self.reference)
         self.rotation, self.flip = rotation, flip
 
+    def shift(self, dy):
+        self.y = snap(self.y + dy)
+        self.reference.origin = (self.x, self.y)
+
     def box(self, name):
         x0, y0, x1, y1 = turned_box(self.device.pins[name].box, self.rotation, self.flip)
         return snap(self.x + x0), snap(self.y + y0), snap(self.x + x1), snap(self.y + y1)
@@ -113,20 +135,27 @@ class Sheet:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.verticals = []
+        self.drawn = []
+        self.placed = []
         self.pins = {}
 
     def place(self, device, x, y, rotation=0, flip=False):
-        return Placed(self.cell, device, x, y, rotation, flip)
+        placed = Placed(self.cell, device, x, y, rotation, flip)
+        self.placed.append(placed)
+        return placed
 
     def rect(self, layer, x0, y0, x1, y1):
         devices.box(self.cell, layer, devices.nm(min(x0, x1)), devices.nm(min(y0, y1)),
                     devices.nm(max(x0, x1)), devices.nm(max(y0, y1)))
 
-    def via(self, x, y):
-        devices.via_stack(self.cell, x, y, "met1", "met2")
+    def via(self, x, y, top="met2"):
+        devices.via_stack(self.cell, x, y, "met1", top)
 
-    def across(self, y, x0, x1, width=TRACK_WIDTH):
-        devices.wire(self.cell, "met1", (x0, y), (x1, y), width)
+    def across(self, y, x0, x1, width=TRACK_WIDTH, layer="met1"):
+        devices.wire(self.cell, layer, (x0, y), (x1, y), width)
+
+    def reserve(self, net, x, y0, y1):
+        self.verticals.append((net, snap(x), min(y0, y1), max(y0, y1)))
 
     def vertical(self, net, x, y0, y1, vias=(True, True)):
         x = snap(x)
@@ -134,23 +163,24 @@ class Sheet:
         for y, wanted in zip((y0, y1), vias):
             if wanted:
                 self.via(x, y)
-        self.verticals.append((net, x, min(y0, y1), max(y0, y1)))
+        self.drawn.append((net, x, min(y0, y1), max(y0, y1)))
 
     def free_x(self, net, near, y0, y1, low=-1e9, high=1e9, step=0.05):
         """Finds the x nearest to near, within low and high, where a metal2 line from y0 to y1 clears the rest."""
-        for index in range(800):
+        y0, y1 = min(y0, y1), max(y0, y1)
+        for index in range(2000):
             offset = (index + 1) // 2 * step * (1 if index % 2 else -1)
             x = snap(near + offset)
             if low - 1e-6 <= x <= high + 1e-6 and all(
                     abs(x - ox) >= MET2_PITCH or (other == net and abs(x - ox) < 1e-6)
                     or oy1 < y0 - CLEAR or oy0 > y1 + CLEAR
-                    for other, ox, oy0, oy1 in self.verticals):
+                    for other, ox, oy0, oy1 in self.verticals + self.drawn):
                 return x
         raise ValueError(f"no room for a vertical of {net} near x = {near:.2f}")
 
     def check(self):
-        """Raises if two metal2 verticals of different nets come closer than a via pad and a space."""
-        lines = sorted(self.verticals, key=lambda line: line[1])
+        """Raises if two drawn metal2 verticals of different nets come closer than a via pad and a space."""
+        lines = sorted(self.drawn, key=lambda line: line[1])
         for index, (net, x, y0, y1) in enumerate(lines):
             for other, ox, oy0, oy1 in lines[index + 1:]:
                 if ox - x >= MET2_PITCH - 1e-6:
@@ -158,6 +188,20 @@ class Sheet:
                 if other != net and oy0 <= y1 + CLEAR and oy1 >= y0 - CLEAR:
                     raise ValueError(f"metal2 of {net} at x = {x:.3f} meets {other} at x = {ox:.3f}, "
                                      f"y {max(y0, oy0):.2f} to {min(y1, oy1):.2f}")
+
+    def absorb(self, other, dy, placed):
+        """Moves another sheet's shapes, instances and verticals into this one, dy lower or higher."""
+        for polygon in other.cell.polygons:
+            polygon.translate(0, dy)
+            self.cell.add(polygon)
+        for label in other.cell.labels:
+            label.origin = (label.origin[0], label.origin[1] + dy)
+            self.cell.add(label)
+        for item in placed:
+            item.shift(dy)
+            self.cell.add(item.reference)
+        self.verticals += [(net, x, y0 + dy, y1 + dy) for net, x, y0, y1 in other.verticals]
+        self.drawn += [(net, x, y0 + dy, y1 + dy) for net, x, y0, y1 in other.drawn]
 
     def port(self, name, x, y_from, top, via=True):
         """Runs a net up on metal2 to the top edge and marks its pin."""
@@ -170,20 +214,19 @@ class Sheet:
 
 
 class Channel:
-    """Horizontal metal1 tracks, one a net where spans meet, filled from the top down."""
+    """Horizontal metal1 tracks, one a net where spans meet, with metal2 drops to the pins."""
 
-    def __init__(self, top):
-        self.top = top
+    def __init__(self):
         self.links = []
-        self.track = {}
 
-    def add(self, net, x, y, via=True):
+    def add(self, net, x, y=None):
         # y may be a callable, read when the channel is drawn, or None for a span alone
-        self.links.append((net, snap(x), y, via))
+        self.links.append((net, snap(x), y))
 
-    def allocate(self):
+    def allocate(self, top):
+        self.top = snap(top)
         self.spans, self.track, self.count = devices.pack_tracks(
-            [(net, x) for net, x, _, _ in self.links], 2 * TRACK)
+            [(net, x) for net, x, _ in self.links], 2 * TRACK)
         return self.bottom()
 
     def y(self, net):
@@ -192,13 +235,23 @@ class Channel:
     def bottom(self):
         return snap(self.top - (self.count - 1) * TRACK)
 
+    def shift(self, dy):
+        self.top = snap(self.top + dy)
+
+    def drops(self):
+        for net, x, y in self.links:
+            if y is not None:
+                yield net, x, (y() if callable(y) else y)
+
+    def reserve(self, sheet):
+        for net, x, y in self.drops():
+            sheet.reserve(net, x, y, self.y(net))
+
     def draw(self, sheet):
         for net, (low, high) in self.spans.items():
             sheet.across(self.y(net), low - TRACK_WIDTH / 2, high + TRACK_WIDTH / 2)
-        for net, x, y, via in self.links:
-            if y is not None:
-                y = y() if callable(y) else y
-                sheet.vertical(net, x, y, self.y(net), (via, True))
+        for net, x, y in self.drops():
+            sheet.vertical(net, x, y, self.y(net))
 
 
 def same_size(inst, names):
@@ -235,310 +288,580 @@ def chain(units, start, end):
     return ordered
 
 
-def build():
-    circuit = netlist.read(CELL)
-    inst = circuit.instances
+def mids(units):
+    """Maps a stack cell's inner pins to nets: m1 sits next to the source, so it is the last unit's drain."""
+    return {f"m{index}": units[len(units) - index].nodes[0] for index in range(1, len(units))}
 
-    # Size the devices from the netlist
+
+def supply_cells(item):
+    """Splits a wide PMOS into cells of equal fingers, each narrow enough for its own taps' latch-up reach."""
+    width, length = item.params["w"], item.params["l"]
+    fingers = math.ceil(width / SUPPLY_FINGER - 1e-9)
+    per_cell = max(1, int((SUPPLY_CELL - 0.29) // (length + 0.29)))
+    cells = math.ceil(fingers / per_cell)
+    while fingers % cells:
+        fingers += 1
+    device = devices.mosfet(item.model, width / cells, length, nf=fingers // cells)
+    return [device] * cells
+
+
+def place_row(sheet, cells, tap, y, facing):
+    """Places (device, mirrored, key) cells left to right from a left tap at x = tap, each sharing
+    its neighbour's tap, and returns [(key, Placed)] and the last tap."""
+    row = []
+    for device, mirrored, key in cells:
+        rotation, flip = ORIENT[facing, mirrored]
+        left, right = device.pins["b"].x, device.pins["b_right"].x
+        x = tap + right if mirrored else tap - left
+        row.append((key, sheet.place(device, x, y, rotation, flip)))
+        tap = snap(tap + right - left)
+    return row, tap
+
+
+def tap_after(placed, device, facing="up", mirrored=False, gap=DEVICE_GAP):
+    """Returns the left tap of a device placed gap right of a placed one."""
+    rotation, flip = ORIENT[facing, mirrored]
+    x0 = bounds(device, rotation, flip)[0]
+    left = -device.pins["b_right"].x if mirrored else device.pins["b"].x
+    return snap(placed.extent()[2] + gap - x0 + left)
+
+
+def facing_channel(sheet, upper, lower, requests):
+    """Sizes the channel under a row facing down, hangs a row facing up under it and links the
+    requested pins, fixed ones first. A request is (net, placed, pin, low, high, near)."""
+    channel = Channel()
+    for net, _, _, low, high, _ in requests:
+        channel.add(net, low)
+        channel.add(net, high)
+    lowest = min(placed.extent("met1")[1] for placed in upper)
+    bottom = channel.allocate(lowest - TRACK_CLEAR)
+    highest = max(placed.extent("met1")[3] for placed in lower)
+    for placed in lower:
+        placed.shift(bottom - TRACK_CLEAR - highest)
+    for net, placed, name, low, high, near in sorted(requests, key=lambda request: request[4] - request[3]):
+        y = placed.centre(name)[1]
+        x = low if high - low < 1e-6 else sheet.free_x(net, near, y, channel.y(net), low, high)
+        channel.add(net, x, lambda placed=placed, name=name: placed.centre(name)[1])
+        sheet.reserve(net, x, y, channel.y(net))
+    return channel
+
+
+def riser(sheet, channel, net, near, far):
+    """Picks a free x inside a net's span for a line from its track towards y = far."""
+    low, high = channel.spans[net]
+    x = sheet.free_x(net, near, channel.y(net), far, low, high)
+    sheet.reserve(net, x, channel.y(net), far)
+    return x
+
+
+def fixed(net, placed, name, x=None):
+    x = placed.centre(name)[0] if x is None else snap(x)
+    return net, placed, name, x, x, x
+
+
+def pair_block(sheet, inst, left):
+    """Places the input pair in two rows facing a channel, inside a well of its own."""
     pair = same_size(inst, ["XMA", "XMB"])
-    pair_finger = pair.params["w"] / 2 / PAIR_FINGERS
-    pair_cell = devices.mosfet(pair.model, pair.params["w"] / 2, pair.params["l"], nf=PAIR_FINGERS)
-    pair_dummy = devices.mosfet(pair.model, pair_finger, pair.params["l"], tie="all")
+    members = sum(row.count("A") for row in PAIR_ROWS)
+    cell = devices.mosfet(pair.model, pair.params["w"] / members, pair.params["l"], nf=PAIR_FINGERS)
+    dummy = devices.mosfet(pair.model, pair.params["w"] / members / PAIR_FINGERS, pair.params["l"], tie="all")
+    print(f"pair: {members} cells of {cell.cell.name} a device", flush=True)
 
-    def upper(item):
-        width = item.params["w"]
-        return devices.mosfet(item.model, width, item.params["l"], nf=max(1, round(width / UPPER_FINGER)))
+    # Place the upper row facing down and the lower row, mirrored, facing up
+    tap = snap(left + WELL_OVERHANG - bounds(dummy)[0] + dummy.pins["b"].x)
+    rows = []
+    for pattern, facing, mirrored in zip(PAIR_ROWS, ("down", "up"), (False, True)):
+        row, _ = place_row(sheet, [(dummy if key == "D" else cell, mirrored, key) for key in pattern], tap, 0.0, facing)
+        rows.append(row)
+    upper, lower = rows
+    right = snap(max(placed.extent()[2] for _, placed in upper) + WELL_OVERHANG)
 
-    tail_units = sorted((i for n, i in inst.items() if n.startswith("XMT")), key=lambda i: i.name)
-    same_size(inst, [u.name.upper() for u in tail_units])
-    tail = upper(tail_units[0])
-    bias_sink = upper(inst["XMBS"])
-    bias_cascode = upper(inst["XMBC"])
-    second_p = upper(inst["XMP2"])
+    # Link gates and drains, the upper row's drains at the left end of their bus and the lower's at the right
+    gate_net = {"A": inst["XMA"].nodes[1], "B": inst["XMB"].nodes[1]}
+    drain_net = {"A": inst["XMA"].nodes[0], "B": inst["XMB"].nodes[0]}
+    requests = []
+    for row, end in ((upper, 0), (lower, 2)):
+        for key, placed in row:
+            if key != "D":
+                requests.append(fixed(gate_net[key], placed, "g"))
+                x0, _, x1, _ = placed.box("d")
+                requests.append((drain_net[key], placed, "d", x0 + 0.16, x1 - 0.16, x0 + 0.16 if end == 0 else x1 - 0.16))
+    channel = facing_channel(sheet, [p for _, p in upper], [p for _, p in lower], requests)
 
+    # Draw the well 3 um past the gates
+    gate_top = upper[0][1].extent("diff")[3]
+    gate_bottom = lower[0][1].extent("diff")[1]
+    well = (left, snap(gate_bottom - WELL_MARGIN), right, snap(gate_top + WELL_MARGIN))
+    sheet.rect("nwell", *well)
+    return upper, lower, channel, well
+
+
+def load_block(sheet, inst, left):
+    """Places the first-stage load in two rows of turned cells facing a channel."""
     load = same_size(inst, ["XMLA", "XMLB"])
-    load_cells = {
-        "A": devices.mosfet(load.model, load.params["w"] / 2, load.params["l"], diode=True),
-        "B": devices.mosfet(load.model, load.params["w"] / 2, load.params["l"]),
-        "D": devices.mosfet(load.model, load.params["w"] / 2, load.params["l"], tie="all"),
+    members = sum(row.count("A") for row in QUAD_ROWS)
+    width = load.params["w"] / members
+    cells = {
+        "A": devices.mosfet(load.model, width, load.params["l"], diode=True),
+        "B": devices.mosfet(load.model, width, load.params["l"]),
+        "D": devices.mosfet(load.model, width, load.params["l"], tie="all"),
     }
 
-    cascode = same_size(inst, ["XMCA", "XMCB"])
-    cascode_cells = {
-        letter: devices.mosfet(cascode.model, cascode.params["w"] / 2, cascode.params["l"], nf=2,
-                               tie="all" if letter == "D" else None)
-        for letter in "ABD"
-    }
+    # Turn the upper row's cells so that the sources are on top, and reflect the lower row's
+    origin = snap(left - bounds(cells["D"], rotation=3)[0])
+    upper = [(key, sheet.place(cells[key], origin + index * LOAD_PITCH, 0.0, rotation=3))
+             for index, key in enumerate(QUAD_ROWS[0])]
+    lower = [(key, sheet.place(cells[key], origin + index * LOAD_PITCH, 0.0, rotation=1, flip=True))
+             for index, key in enumerate(QUAD_ROWS[1])]
 
+    # Link the drains, the lower row's at the far end of its drain strip
+    net = {"A": inst["XMLA"].nodes[0], "B": inst["XMLB"].nodes[0]}
+    requests = [fixed(net[key], placed, "d") for key, placed in upper if key != "D"]
+    requests += [fixed(net[key], placed, "d", placed.x + 0.25) for key, placed in lower if key != "D"]
+    channel = facing_channel(sheet, [p for _, p in upper], [p for _, p in lower], requests)
+
+    # Join each row's gates on a line inside the row
+    for row, line in ((upper, -LOAD_GATE_LINE), (lower, snap(lower[0][1].y + LOAD_GATE_LINE))):
+        pads = [placed.box("g") for key, placed in row if key != "D"]
+        sheet.across(line, min(p[0] for p in pads) + 0.16, max(p[2] for p in pads) - 0.16)
+        for x0, y0, x1, y1 in pads:
+            sheet.rect("met1", x0, min(y0, line - TRACK_WIDTH / 2), x1, max(y1, line + TRACK_WIDTH / 2))
+    return upper, lower, channel
+
+
+def supply_block(sheet, inst, left):
+    """Places the tail over the bias sources and the second stage, two rows facing a channel."""
+    tails = sorted((i for n, i in inst.items() if n.startswith("XMT")), key=lambda i: i.name)
+    same_size(inst, [t.name.upper() for t in tails])
+    plans = (("down", tails), ("up", [inst[name] for name in ("XMBS", "XMBC", "XMP2")]))
+
+    def lay(facing, items, start):
+        # Lay the cells out from a left tap, shared between cells of one device
+        scratch = Sheet("scratch")
+        row = []
+        for item in items:
+            for device in supply_cells(item):
+                if not row:
+                    tap = snap(start - bounds(device, *ORIENT[facing, False])[0] + device.pins["b"].x)
+                elif row[-1][1].device is not device:
+                    tap = tap_after(row[-1][1], device, facing)
+                placed, tap = place_row(scratch, [(device, False, item)], tap, 0.0, facing)
+                row += placed
+        return row
+
+    def fixed_pins(row):
+        # Gate pads and single-pad drains of a row, by x
+        pins = []
+        for item, placed in row:
+            pins.append((placed.centre("g")[0], item.nodes[1]))
+            x0, _, x1, _ = placed.box("d")
+            if x1 - x0 < 1.0:
+                pins.append(((x0 + x1) / 2, item.nodes[0]))
+        return pins
+
+    # Move the lower row right until no pin of it shares a metal2 column with the upper row's
+    upper = lay(*plans[0], left)
+    taken = fixed_pins(upper)
+    for step in range(40):
+        lower = lay(*plans[1], left + step * 0.25)
+        if all(abs(x - ox) >= MET2_PITCH or net == other for x, net in fixed_pins(lower) for ox, other in taken):
+            break
+    else:
+        raise ValueError("the supply rows' pins collide at every offset tried")
+    rows = []
+    for row in (upper, lower):
+        rows.append([(item, sheet.place(placed.device, placed.x, placed.y, placed.rotation, placed.flip))
+                     for item, placed in row])
+    upper, lower = rows
+
+    # Link gates at their pads and drains anywhere along their bus
+    requests = []
+    for item, placed in upper + lower:
+        requests.append(fixed(item.nodes[1], placed, "g"))
+        x0, _, x1, _ = placed.box("d")
+        requests.append((item.nodes[0], placed, "d", x0 + 0.16, x1 - 0.16, (x0 + x1) / 2))
+    channel = facing_channel(sheet, [p for _, p in upper], [p for _, p in lower], requests)
+    return upper, lower, channel
+
+
+def sink_block(sheet, inst, circuit, centre, gap):
+    """Places the folding sinks as two mirrored columns of stack cells about x = centre, tops at y = 0."""
     sinks = {"A": stack(circuit, "XMFA"), "B": stack(circuit, "XMFB")}
     same_size(inst, [sinks["A"][0].name.upper(), sinks["B"][0].name.upper()])
     unit = sinks["A"][0]
-    sink_cells = {
-        letter: devices.mosfet(unit.model, unit.params["w"] / 2, unit.params["l"], nf=len(sinks["A"]), series=True,
-                               tie="all" if letter == "D" else "source")
-        for letter in "ABD"
+    count = len(sinks["A"])
+    members = sum(column.count("A") for column in QUAD_ROWS)
+    width = unit.params["w"] / members
+    if width > MAX_STACK_WIDTH:
+        raise ValueError(f"sink cells of {width} um are too wide for the tap strips' reach")
+    cells = {
+        key: devices.mosfet(unit.model, width, unit.params["l"], nf=count, series=True, tie="source")
+        for key in "AB"
     }
+    cells["D"] = devices.mosfet(unit.model, SINK_DUMMY_WIDTH, unit.params["l"], nf=count, series=True, tie="all")
+    print(f"sinks: two columns of {cells['A'].cell.name}, {' and '.join(QUAD_ROWS)} from the top", flush=True)
 
-    def split(units, diode=False):
-        # Split a wide stack into parallel parts, each within the latch-up reach of its tap strips
-        first = units[0]
-        parts = math.ceil(first.params["w"] / MAX_STACK_WIDTH)
-        device = devices.mosfet(first.model, first.params["w"] / parts, first.params["l"], nf=len(units),
-                                series=len(units) > 1, tie="source", diode=diode)
-        return [(first, device)] * parts
+    # Stack the rows down both columns, a tap strip between rows
+    x_left = snap(centre - gap / 2 - bounds(cells["A"])[2])
+    x_right = snap(2 * centre - x_left)
+    columns = [[], []]
+    strips = []
+    top = 0.0
+    for keys in zip(*QUAD_ROWS):
+        y = snap(top - bounds(cells[keys[0]])[3])
+        columns[0].append((keys[0], sheet.place(cells[keys[0]], x_left, y)))
+        columns[1].append((keys[1], sheet.place(cells[keys[1]], x_right, y, rotation=2, flip=True)))
+        strips.append(snap(y - STRIP_GAP))
+        top = snap(strips[-1] - devices.TAP_WIDTH / 1000 - STRIP_SPACE)
+    half_tap = devices.TAP_WIDTH / 2000
+    for strip_top in strips[:-1]:
+        for placed in (columns[0][0][1], columns[1][0][1]):
+            xs = [placed.centre(side)[0] for side in ("b", "b_right")]
+            devices.tap_strip(sheet.cell, min(xs) - half_tap, strip_top - 2 * half_tap, max(xs) + half_tap, strip_top)
 
-    bias_units = stack(circuit, "XMNS")
-    second_units = stack(circuit, "XMN2")
-    lower_run = split(bias_units, diode=True) + split([inst["XMNC"]], diode=True) + split(second_units)
+    # Join the inner nodes of each member's two cells on metal3 across the block
+    # Each link rises from the upper cell's inner strip to metal3, runs across to a point beside
+    # the lower cell's strip and drops there on metal2, so that the two members' links never share
+    # a layer where they cross.
+    active = [row for row, key in enumerate(QUAD_ROWS[0]) if key != "D"]
+    level = 0
+    for key in "BA":
+        upper = next(p for column in columns for k, p in column[active[0]:active[0] + 1] if k == key)
+        lower = next(p for column in columns for k, p in column[active[-1]:active[-1] + 1] if k == key)
+        outward = 1 if lower.x > centre else -1
+        for name, net in mids(sinks[key]).items():
+            start_x, _ = upper.centre(name)
+            end_x, _ = lower.centre(name)
+            side_x = snap(end_x + outward * LINK_OFFSET)
+            y_high = snap(upper.box(name)[3] - 1.5 - level * LINK_PITCH)
+            y_low = snap(lower.box(name)[1] + 1.5 + level * LINK_PITCH)
+            devices.via_stack(sheet.cell, start_x, y_high, "met1", "met3")
+            sheet.across(y_high, start_x, side_x, 0.3, "met3")
+            devices.via_stack(sheet.cell, side_x, y_high, "met2", "met3")
+            sheet.vertical(net, side_x, y_high, y_low, (False, True))
+            sheet.reserve(net, start_x, y_high, y_high)
+            sheet.across(y_low, side_x, end_x)
+            level += 1
 
-    cap = devices.cap_mim(inst["XCC"].params["w"], inst["XCC"].params["l"])
+    # Drop the drains beside the lower cells' pads, and run each column's gates to a line at its outer end
+    links = []
+    for column, sign in zip(columns, (1, -1)):
+        for row, (key, placed) in enumerate(column):
+            if key == "D":
+                continue
+            x, y = placed.centre("d")
+            if row == active[-1]:
+                x = snap(x - sign * LINK_OFFSET)
+                sheet.across(y, x, placed.centre("d")[0])
+            links.append((inst[f"XMF{key}1"].nodes[0], x, placed, "d"))
+        gate_x = snap(column[0][1].centre("g")[0] + sign * 0.65)
+        gated = [placed for key, placed in column if key != "D"]
+        for placed in gated:
+            x, y = placed.centre("g")
+            sheet.across(y, x, gate_x)
+            sheet.via(gate_x, y)
+        links.append((sinks["A"][0].nodes[1], gate_x, gated[-1], "g"))
+    return columns, links
+
+
+def cascode_block(sheet, inst, centre):
+    """Places the folding cascodes in two rows facing a channel, about x = centre, tops at y = 0."""
+    cascode = same_size(inst, ["XMCA", "XMCB"])
+    members = sum(row.count("A") for row in QUAD_ROWS)
+    width = cascode.params["w"] / members
+    cell = devices.mosfet(cascode.model, width, cascode.params["l"])
+    dummy = devices.mosfet(cascode.model, width, cascode.params["l"], tie="all")
+
+    # Space the cells along each row, mirrored where the mirror image of the other row's cell sits
+    rows = []
+    for row_index, (pattern, facing) in enumerate(zip(QUAD_ROWS, ("down", "up"))):
+        row = []
+        for index, key in enumerate(pattern):
+            offset = (index - (len(pattern) - 1) / 2) * CASCODE_PITCH
+            mirrored = (offset > 0) != bool(row_index)
+            device = dummy if key == "D" else cell
+            rotation, flip = ORIENT[facing, mirrored]
+            middle = (device.pins["b"].x + device.pins["b_right"].x) / 2
+            x = centre + offset + (middle if mirrored else -middle)
+            row.append((key, sheet.place(device, snap(x), 0.0, rotation, flip)))
+        rows.append(row)
+    upper, lower = rows
+    top = max(placed.extent("met1")[3] for _, placed in upper)
+    for _, placed in upper:
+        placed.shift(-top)
+
+    # Link gates and drains to the channel between the rows
+    # A lower cell's pins sit within 0.1 um of the upper cell's above it, so each is jogged on
+    # metal1 away from the cell's middle before it rises.
+    member = {key: inst["XMC" + key] for key in "AB"}
+    requests = []
+    for key, placed in upper:
+        if key != "D":
+            requests.append(fixed(member[key].nodes[1], placed, "g"))
+            requests.append(fixed(member[key].nodes[0], placed, "d"))
+    jogs = []
+    for key, placed in lower:
+        if key != "D":
+            middle = (placed.extent("diff")[0] + placed.extent("diff")[2]) / 2
+            for name, net in (("g", member[key].nodes[1]), ("d", member[key].nodes[0])):
+                x = placed.centre(name)[0]
+                side = snap(middle + math.copysign(CASCODE_JOG, x - middle))
+                requests.append(fixed(net, placed, name, side))
+                jogs.append((placed, name, side))
+    vcn, xa, o1 = member["A"].nodes[1], member["A"].nodes[0], member["B"].nodes[0]
+    channel = facing_channel(sheet, [p for _, p in upper], [p for _, p in lower], requests)
+    for placed, name, side in jogs:
+        x, y = placed.centre(name)
+        sheet.across(y, x, side)
+
+    # Keep the upper sources' drops clear, then rise from the channel between the upper cells
+    links = []
+    for key, placed in upper:
+        if key != "D":
+            x, y = placed.centre("s")
+            sheet.reserve(member[key].nodes[2], x, y, 1e3)
+            links.append((member[key].nodes[2], x, placed, "s"))
+    risers = []
+    for net, near in ((vcn, centre), (xa, centre - 1.0), (o1, centre + 1.0)):
+        x = riser(sheet, channel, net, near, 1e3)
+        risers.append((net, x, channel))
+
+    # Take the lower sources out under the row to a line at either side
+    below = Channel()
+    reach = CASCODE_PITCH * 2 + CASCODE_RISER
+    for key, placed in lower:
+        if key != "D":
+            x, _ = placed.centre("s")
+            net = member[key].nodes[2]
+            side = snap(centre + math.copysign(reach, x - centre))
+            below.add(net, x, lambda placed=placed: placed.centre("s")[1])
+            below.add(net, side)
+            sheet.reserve(net, side, -1e3, 1e3)
+            risers.append((net, side, below))
+    lowest = min(placed.extent("met1")[1] for _, placed in lower)
+    below.allocate(lowest - TRACK_CLEAR)
+    below.reserve(sheet)
+    return rows, channel, below, links, risers
+
+
+def bias_block(sheet, inst, circuit, left):
+    """Places the sink bias stack, the cascode bias diode and the second-stage sink, tops at y = 0."""
+    units = stack(circuit, "XMNS")
+    first = units[0]
+    parts = math.ceil(first.params["w"] / MAX_STACK_WIDTH)
+    stack_cell = devices.mosfet(first.model, first.params["w"] / parts, first.params["l"], nf=len(units),
+                                series=True, tie="source", diode=True)
+    half_tap = devices.TAP_WIDTH / 2000
+
+    # Stack the bias cells with a tap strip over, between and under them
+    origin = snap(left - bounds(stack_cell)[0])
+    cells = []
+    strip_top = snap(-STRIP_SPACE + STRIP_GAP)
+    top = 0.0
+    strips = []
+    for _ in range(parts):
+        y = snap(top - bounds(stack_cell)[3])
+        cells.append(sheet.place(stack_cell, origin, y))
+        strips.append(snap(y - STRIP_GAP))
+        top = snap(strips[-1] - 2 * half_tap - STRIP_SPACE)
+    strips.insert(0, snap(STRIP_SPACE + 2 * half_tap))
+    xs = [cells[0].centre(side)[0] for side in ("b", "b_right")]
+    for strip in strips:
+        devices.tap_strip(sheet.cell, min(xs) - half_tap, strip - 2 * half_tap, max(xs) + half_tap, strip)
+
+    # Join the cells' inner nodes and diode straps on metal2
+    links = []
+    vnb = first.nodes[1]
+    for name, net in mids(units).items():
+        x = cells[0].centre(name)[0]
+        sheet.vertical(net, x, cells[-1].centre(name)[1], cells[0].centre(name)[1])
+    strap_x = snap((cells[0].centre("m1")[0] + cells[0].centre("m2")[0]) / 2)
+    strap_y = lambda placed: snap(placed.box("g")[1] + 0.16)  # noqa: E731
+    for placed in cells[:-1]:
+        sheet.via(strap_x, strap_y(placed))
+    links.append((vnb, strap_x, cells[-1], None))
+
+    # Place the cascode bias diode and the second-stage sink beside the stack
+    diode = devices.mosfet(inst["XMNC"].model, inst["XMNC"].params["w"], inst["XMNC"].params["l"], tie="source", diode=True)
+    sink = devices.mosfet(inst["XMN21"].model, inst["XMN21"].params["w"], inst["XMN21"].params["l"], tie="source")
+    singles = []
+    cursor = cells[0].extent()[2] + BLOCK_GAP
+    for item, device in ((inst["XMNC"], diode), (inst["XMN21"], sink)):
+        placed = sheet.place(device, snap(cursor - bounds(device)[0]), snap(-bounds(device)[3]))
+        singles.append((item, placed))
+        cursor = placed.extent()[2] + BLOCK_GAP
+    links.append((inst["XMNC"].nodes[0], None, singles[0][1], "d"))
+    links.append((inst["XMN21"].nodes[1], None, singles[1][1], "g"))
+    links.append((inst["XMN21"].nodes[0], None, singles[1][1], "d"))
+    return cells, singles, links, strap_y
+
+
+def build():
+    circuit = netlist.read(CELL)
+    inst = circuit.instances
     vg, cz = inst["XCC"].nodes[:2]
     o1 = inst["XMP2"].nodes[1]
-    vnb = inst["XMBS"].nodes[0]
+    vdd = inst["XMP2"].nodes[2]
+    vss = inst["XMN21"].nodes[2]
+    vt = inst["XMBS"].nodes[1]
+    tail_net = inst["XMA"].nodes[2]
+    sheet = Sheet(CELL)
+    top = snap(WELL_MARGIN + TOP_ROOM)
+
+    # Place the input pair in its own well on the left
+    pair_upper, pair_lower, pair_channel, pair_well = pair_block(sheet, inst, EDGE)
+    centre = snap((pair_well[0] + pair_well[2]) / 2)
+
+    # Join the pair's sources and taps to rails over and under the rows, and the rails at both ends
+    lower_y = pair_lower[0][1].y
+    tail_rails = (RAIL, (snap(lower_y - RAIL[1]), snap(lower_y - RAIL[0])))
+    for row, (low, high) in zip((pair_upper, pair_lower), tail_rails):
+        taps = [placed.box(side) for _, placed in row for side in ("b", "b_right")]
+        for x0, y0, x1, y1 in taps:
+            sheet.rect("met1", x0, min(y0, low), x1, max(y1, high))
+        sheet.rect("met1", min(t[0] for t in taps), low, max(t[2] for t in taps), high)
+    for x in (pair_upper[0][1].centre("b")[0], pair_upper[-1][1].centre("b_right")[0]):
+        sheet.vertical(tail_net, x, sum(tail_rails[0]) / 2, sum(tail_rails[1]) / 2)
+
+    # Place the load and the supply rows in one well right of the pair's
+    supply_left = snap(pair_well[2] + WELL_GAP)
+    load_upper, load_lower, load_channel = load_block(sheet, inst, snap(supply_left + LOAD_MARGIN))
+    load_right = max(placed.extent()[2] for _, placed in load_upper + load_lower)
+    supply_upper, supply_lower, supply_channel = supply_block(sheet, inst, snap(load_right + BLOCK_GAP))
+    supply_right = snap(max(placed.extent()[2] for _, placed in supply_upper + supply_lower) + WELL_OVERHANG)
+    supply_well = (supply_left, pair_well[1], supply_right, pair_well[3])
+    sheet.rect("nwell", *supply_well)
+    lowest = min(placed.extent()[1] for _, placed in load_lower + supply_lower)
+    if lowest < supply_well[1] + WELL_MARGIN:
+        raise ValueError("the load and supply rows reach within 3 um of the well's bottom")
+
+    # Join the supply sources and taps to a rail over the rows and one under each lower row
+    supply_rail = (snap(supply_lower[0][1].y - RAIL[1]), snap(supply_lower[0][1].y - RAIL[0]))
+    load_rail = (snap(load_lower[0][1].y - RAIL[1]), snap(load_lower[0][1].y - RAIL[0]))
+    for row, (low, high), sides in ((supply_upper, RAIL, ("b", "b_right")), (supply_lower, supply_rail, ("b", "b_right")),
+                                    (load_upper, RAIL, ("s", "b")), (load_lower, load_rail, ("s", "b"))):
+        boxes = [placed.box(side) for _, placed in row for side in sides]
+        for x0, y0, x1, y1 in boxes:
+            sheet.rect("met1", x0, min(y0, low), x1, max(y1, high))
+        sheet.rect("met1", min(b[0] for b in boxes), low, max(b[2] for b in boxes), high)
+    sheet.rect("met1", load_upper[0][1].box("s")[0], RAIL[0], supply_upper[-1][1].box("b_right")[2], RAIL[1])
+    sheet.vertical(vdd, load_lower[0][1].centre("s")[0], sum(load_rail) / 2, sum(RAIL) / 2)
+    sheet.vertical(vdd, supply_lower[-1][1].centre("b_right")[0], sum(supply_rail) / 2, sum(RAIL) / 2)
+
+    # Lay out the lower band in a sheet of its own, its top at y = 0
+    lower = Sheet("lower")
+    gap = 2 * (2 * CASCODE_PITCH + CASCODE_RISER + 0.5)
+    columns, sink_links = sink_block(lower, inst, circuit, centre, gap)
+    for net, x, placed, name in sink_links:
+        lower.reserve(net, x, placed.centre(name)[1], 1e3)
+    cascode_rows, cascode_channel, cascode_below, cascode_links, cascode_risers = cascode_block(lower, inst, centre)
+    sink_right = max(placed.extent()[2] for column in columns for _, placed in column)
+    bias_cells, singles, bias_links, strap_y = bias_block(lower, inst, circuit, snap(sink_right + BLOCK_GAP))
+    bias_right = max(placed.extent()[2] for _, placed in singles)
+
+    # Place the zero resistor under the capacitor's bottom plate pad, right of the bias devices
+    cap = devices.cap_mim(inst["XCC"].params["w"], inst["XCC"].params["l"])
+    cap_box = bounds(cap, rotation=2, flip=True)
+    plate = turned_box(cap.pins["bot"].box, 2, True)
+    plate_x = (plate[0] + plate[2]) / 2
     resistors = chain([i for n, i in inst.items() if n.startswith("XRZ")], cz, o1)
     res_units = [devices.res_high_po(u.params["l"], u.params["w"]) for u in resistors]
-
-    sheet = Sheet(CELL)
-    print(f"{CELL}: pair cells {pair_cell.cell.name}, sinks {sink_cells['A'].cell.name}, "
-          f"{len(res_units)} resistor units", flush=True)
-
-    # Place the pair, flipped so that drains and gates face the channel below
-    pair_left = EDGE
-    tap = snap(pair_left + WELL_OVERHANG - bounds(pair_dummy)[0] + pair_dummy.pins["b"].x)
-    pair_row = []
-    for letter in PATTERN:
-        device = pair_dummy if letter == "D" else pair_cell
-        pair_row.append((letter, sheet.place(device, tap - device.pins["b"].x, 0.0, flip=True)))
-        tap = snap(tap + device.pins["b_right"].x - device.pins["b"].x)
-    pair_right = snap(pair_row[-1][1].extent()[2] + WELL_OVERHANG)
-    well_bottom = snap(-pair_finger - WELL_MARGIN)
-    sheet.rect("nwell", pair_left, well_bottom, pair_right, WELL_MARGIN)
-
-    # Place the tail units on a shared tap, then the bias devices, the load and the second stage
-    supply_left = snap(pair_right + WELL_GAP)
-    upper_row = []
-    tap = snap(supply_left + WELL_OVERHANG - bounds(tail, flip=True)[0] + tail.pins["b"].x)
-    for item in tail_units:
-        upper_row.append((item, sheet.place(tail, tap - tail.pins["b"].x, 0.0, flip=True)))
-        tap = snap(tap + tail.pins["b_right"].x - tail.pins["b"].x)
-    cursor = upper_row[-1][1].extent()[2] + DEVICE_GAP
-    for name, device in (("XMBS", bias_sink), ("XMBC", bias_cascode)):
-        upper_row.append((inst[name], sheet.place(device, cursor - bounds(device, flip=True)[0], 0.0, flip=True)))
-        cursor = upper_row[-1][1].extent()[2] + DEVICE_GAP
-    load_row = []
-    load_box = bounds(load_cells["A"], rotation=3)
-    for letter in PATTERN:
-        load_row.append((letter, sheet.place(load_cells[letter], cursor - load_box[0], 0.0, rotation=3)))
-        cursor += LOAD_PITCH
-    cursor = load_row[-1][1].extent()[2] + DEVICE_GAP
-    upper_row.append((inst["XMP2"], sheet.place(second_p, cursor - bounds(second_p, flip=True)[0], 0.0, flip=True)))
-    supply_right = snap(upper_row[-1][1].extent()[2] + WELL_OVERHANG)
-    sheet.rect("nwell", supply_left, well_bottom, supply_right, WELL_MARGIN)
-
-    # Join sources and taps to the rails over the rows
-    for placed in [p for _, p in pair_row] + [p for _, p in upper_row]:
-        for side in ("b", "b_right"):
-            x0, _, x1, y1 = placed.box(side)
-            sheet.rect("met1", x0, y1 - 0.01, x1, RAIL[1])
-    for _, placed in load_row:
-        x0, _, x1, y1 = placed.box("s")
-        sheet.rect("met1", x0, y1 - 0.01, x1, RAIL[1])
-    tail_rail = (pair_row[0][1].box("b")[0], pair_row[-1][1].box("b_right")[2])
-    supply_rail = (upper_row[0][1].box("b")[0], upper_row[-1][1].box("b_right")[2])
-
-    # Join the load's gates to XMLA's diode straps
-    a_cells = [placed for letter, placed in load_row if letter == "A"]
-    sheet.across(LOAD_GATE_LINE, a_cells[0].box("g")[0] + 0.16, a_cells[-1].box("g")[2] - 0.16)
-    for letter, placed in load_row:
-        if letter == "B":
-            x0, _, x1, y1 = placed.box("g")
-            sheet.rect("met1", x0, LOAD_GATE_LINE - TRACK_WIDTH / 2, x1, y1)
-
-    # Link the upper row's drains and gates to the channel below it
-    lowest = min(min(placed.box(name)[1] for name in ("d", "g")) for _, placed in pair_row)
-    channel = Channel(snap(lowest - 0.16 - 0.14 - CLEAR - TRACK_WIDTH / 2))
-    gate_net = {"A": inst["XMA"].nodes[1], "B": inst["XMB"].nodes[1]}
-    drain_net = {"A": inst["XMA"].nodes[0], "B": inst["XMB"].nodes[0]}
-    for letter, placed in pair_row:
-        if letter != "D":
-            channel.add(gate_net[letter], *placed.centre("g"))
-            channel.add(drain_net[letter], *placed.centre("d"))
-    for item, placed in upper_row:
-        x0, _, _, _ = placed.box("d")
-        channel.add(item.nodes[0], snap(x0 + 0.16), placed.centre("d")[1])
-        channel.add(item.nodes[1], *placed.centre("g"))
-    for letter, placed in load_row:
-        if letter != "D":
-            channel.add(inst["XML" + letter].nodes[0], *placed.centre("d"))
-
-    # Set out the lower row along x: tap strips between the stacks, then the cap and resistors
-    def run(cells, cursor):
-        strips, origins = [], []
-        strips.append(snap(cursor + HALF_TAP))
-        for device in cells:
-            x = snap(strips[-1] + HALF_TAP + STRIP_SPACE - bounds(device, rotation=1)[0])
-            origins.append(x)
-            strips.append(snap(x + STRIP_GAP + HALF_TAP))
-        return origins, strips, strips[-1] + HALF_TAP
-
-    sink_x, sink_strips, cursor = run([sink_cells[letter] for letter in PATTERN], pair_left + WELL_OVERHANG + 1.0)
-    cascode = cascode_cells["A"]
-    cascode_tap = snap(cursor + GROUP_GAP - bounds(cascode)[0] + cascode.pins["b"].x)
-    cascode_pitch = cascode.pins["b_right"].x - cascode.pins["b"].x
-    cascode_x = [snap(cascode_tap - cascode.pins["b"].x + index * cascode_pitch) for index in range(len(PATTERN))]
-    if cascode_x[-1] + bounds(cascode)[2] > pair_right - WELL_OVERHANG:
-        raise ValueError("the sinks and cascodes must sit under the pair's well")
-    run_x, run_strips, cursor = run([device for _, device in lower_run], cascode_x[-1] + bounds(cascode)[2] + GROUP_GAP)
-    cap_box = bounds(cap, rotation=2, flip=True)
-    cap_x = snap(cursor + GROUP_GAP - cap_box[0])
-    res_x = snap(cap_x + cap_box[2] + GROUP_GAP - res_units[0].cell.bounding_box()[0][0])
-
-    # Link the lower row, its heights relative to its top, which the channel's depth sets
-    level = {}
-    fixed, flexible = [], []
-
-    def relative(offset):
-        return lambda: snap(level["top"] + offset)
-
-    def top_of(device, rotation=0, flip=False):
-        return bounds(device, rotation, flip, "met1")[3]
-
-    for letter, x in zip(PATTERN, sink_x):
-        if letter == "D":
-            continue
-        device, units = sink_cells[letter], sinks[letter]
-        device_top = top_of(device, 1)
-        for name, net in (("d", units[0].nodes[0]), ("m1", units[0].nodes[2])):
-            _, y0, _, y1 = turned_box(device.pins[name].box, 1, False)
-            flexible.append((net, x - device.params["w"] + 0.3, x - 0.3, relative((y0 + y1) / 2 - device_top)))
-    for letter, x in zip(PATTERN, cascode_x):
-        if letter == "D":
-            continue
-        device, item = cascode_cells[letter], inst["XMC" + letter]
-        device_top = top_of(device)
-        for name, net in (("d", item.nodes[0]), ("g", item.nodes[1])):
-            fixed.append((net, x + device.pins[name].x, relative(device.pins[name].y - device_top)))
-        x0, y0, x1, y1 = device.pins["s"].box
-        flexible.append((item.nodes[2], x + x0 + 0.16, x + x1 - 0.16, relative((y0 + y1) / 2 - device_top)))
-    for (item, device), x in zip(lower_run, run_x):
-        _, y0, _, y1 = turned_box(device.pins["d"].box, 1, False)
-        device_top = top_of(device, 1)
-        flexible.append((item.nodes[0], x - device.params["w"] + 0.3, x - 0.3,
-                         relative((y0 + y1) / 2 - device_top)))
-    x0, y0, x1, y1 = turned_box(cap.pins["top"].box, 2, True)
-    fixed.append((vg, cap_x + (x0 + x1) / 2, relative((y0 + y1) / 2 - cap_box[3])))
-    res_top = res_units[0].cell.bounding_box()[1][1]
-    pin = res_units[-1].pins["b"]
-    fixed.append((o1, res_x + (len(res_units) - 1) * RES_PITCH + pin.x, relative(pin.y - res_top)))
-
-    # Pick the free places, then the risers, so that no two metal2 lines meet in the channel
-    everywhere = (-1e3, 1e3)
-    for net, x, y in fixed:
-        channel.add(net, x, y)
-    sheet.verticals = [(net, x, *everywhere) for net, x, _, _ in channel.links]
-    for net, low, high, y in flexible:
-        x = sheet.free_x(net, (low + high) / 2, *everywhere, low, high)
-        sheet.verticals.append((net, x, *everywhere))
-        channel.add(net, x, y)
-    pair_centre = snap(sum(pair_row[2][1].box("b_right")[0::2]) / 2)
-    supply_centre = upper_row[0][1].extent()[2]
-    risers = {}
-    for net, near in ((gate_net["A"], pair_centre - 4.0), (gate_net["B"], pair_centre + 4.0),
-                      (tail_units[0].nodes[1], supply_centre), (vg, upper_row[-1][1].centre("d")[0] + 2.0)):
-        risers[net] = sheet.free_x(net, near, *everywhere)
-        sheet.verticals.append((net, risers[net], *everywhere))
-        channel.add(net, risers[net], None)
-    tail_net = tail_units[0].nodes[0]
-    tail_x = snap((pair_right + supply_left) / 2)
-    channel.add(tail_net, tail_x, None)
-    sheet.verticals = []
-
-    # Allocate the channel and hang the lower row under it
-    row_top = snap(channel.allocate() - TRACK_WIDTH / 2 - 0.14 - CLEAR)
-    level["top"] = row_top
-    print(f"channel: {channel.count} tracks from y = {channel.top:.2f} to {channel.bottom():.2f} um", flush=True)
-    sink_row = [(letter, sheet.place(sink_cells[letter], x, snap(row_top - top_of(sink_cells[letter], 1)), rotation=1))
-                for letter, x in zip(PATTERN, sink_x)]
-    cascode_row = [(letter, sheet.place(cascode_cells[letter], x, snap(row_top - top_of(cascode_cells[letter]))))
-                   for letter, x in zip(PATTERN, cascode_x)]
-    run_row = [sheet.place(device, x, snap(row_top - top_of(device, 1)), rotation=1)
-               for (_, device), x in zip(lower_run, run_x)]
-    capacitor = sheet.place(cap, cap_x, snap(row_top - cap_box[3]), rotation=2, flip=True)
-    res_y = snap(row_top - res_top)
-    res_row = [sheet.place(unit, res_x + index * RES_PITCH, res_y) for index, unit in enumerate(res_units)]
-
-    # Join the capacitor's bottom plate to the top of the zero resistor's first unit
-    plate_x, plate_y = capacitor.centre("bot")
-    x0, _, x1, y1 = res_row[0].box("b")
-    sheet.across(plate_y, plate_x, (x0 + x1) / 2)
-    sheet.rect("met1", x0, plate_y - TRACK_WIDTH / 2, x1, y1)
-
-    # Draw the tap strips the length of their neighbours' diffusion
-    for strips, row in ((sink_strips, [p for _, p in sink_row]), (run_strips, run_row)):
-        spans = [placed.extent("diff") for placed in row]
-        for index, x in enumerate(strips):
-            near = spans[max(0, index - 1):index + 1]
-            devices.tap_strip(sheet.cell, x - HALF_TAP, min(s[1] for s in near), x + HALF_TAP, max(s[3] for s in near))
-
-    # Join the mids of a split stack
-    for here, there in zip(run_row, run_row[1:]):
-        if "m1" in here.device.pins and here.device is there.device:
-            x0, y0, _, y1 = here.box("m1")
-            sheet.rect("met1", x0, y0, there.box("m1")[2], y1)
-
-    # Chain the resistor units, alternating bottom and top
+    unit = res_units[0]
+    head_x = unit.pins["b"].x
+    pad_x = snap(max(supply_right + BLOCK_GAP - cap_box[0] + plate_x,
+                     bias_right + BLOCK_GAP - unit.cell.bounding_box()[0][0] + (len(res_units) - 1) * RES_PITCH + head_x))
+    res_y = snap(-unit.pins["b"].box[3])
+    res_row = [lower.place(device, snap(pad_x - head_x - index * RES_PITCH), res_y) for index, device in enumerate(res_units)]
     for index in range(len(res_row) - 1):
         end = "a" if index % 2 == 0 else "b"
         here, there = res_row[index].centre(end), res_row[index + 1].centre(end)
-        sheet.across(here[1], here[0], there[0])
+        lower.across(here[1], here[0], there[0])
+    res_links = [(o1, res_row[-1].centre("b")[0], res_row[-1], "b")]
+    capacitor = sheet.place(cap, snap(pad_x - plate_x), snap(RAIL[1] - cap_box[3]), rotation=2, flip=True)
 
-    # Tie the stacks' sources and taps to the ground rail, and their gates to vnb below it
-    stacks = [placed for _, placed in sink_row] + run_row
-    rail_top = snap(min(placed.box("b")[1] for placed in stacks) - 0.5)
+    # Collect the main channel's links from the upper band
+    main = Channel()
+    for net, near in ((drain_of(inst, "XMA"), centre - 2.0), (drain_of(inst, "XMB"), centre + 2.0)):
+        main.add(net, riser(sheet, pair_channel, net, near, -1e3), pair_channel.y(net))
+    ports = {}
+    for net, near in ((gate_of(inst, "XMA"), centre - 6.0), (gate_of(inst, "XMB"), centre + 6.0)):
+        ports[net] = (riser(sheet, pair_channel, net, near, top), pair_channel.y(net))
+    load_middle = (load_upper[1][1].x + load_upper[2][1].x) / 2
+    for net in (inst["XMLA"].nodes[0], inst["XMLB"].nodes[0]):
+        main.add(net, riser(sheet, load_channel, net, load_middle, -1e3), load_channel.y(net))
+    for net in (tail_net, inst["XMBS"].nodes[0], inst["XMBC"].nodes[0], vg, o1):
+        low, high = supply_channel.spans[net]
+        main.add(net, riser(sheet, supply_channel, net, (low + high) / 2, -1e3), supply_channel.y(net))
+    low, high = supply_channel.spans[vt]
+    ports[vt] = (riser(sheet, supply_channel, vt, (low + high) / 2, top), supply_channel.y(vt))
+    tail_x = sheet.free_x(tail_net, pair_well[2] - 4.0, tail_rails[1][0], -1e3)
+    main.add(tail_net, tail_x, sum(tail_rails[1]) / 2)
+    top_pad = capacitor.centre("top")
+    main.add(vg, *top_pad)
+
+    # Collect its links from the lower band, read once the band is placed
+    for net, x, placed, name in sink_links + cascode_links + res_links:
+        main.add(net, x, lambda placed=placed, name=name: placed.centre(name)[1])
+    for net, x, channel in cascode_risers:
+        main.add(net, x, lambda channel=channel, net=net: channel.y(net))
+    for net, x, placed, name in bias_links:
+        if name is None:
+            main.add(net, x, lambda placed=placed: strap_y(placed))
+        else:
+            main.add(net, placed.centre(name)[0], lambda placed=placed, name=name: placed.centre(name)[1])
+
+    # Size the main channel under the upper band and hang the lower band under it
+    number, datatype = devices.LAYER["met1"]
+    upper_low = min(point[1] for shape in sheet.cell.get_polygons(layer=number, datatype=datatype) for point in shape.points)
+    main.allocate(upper_low - TRACK_CLEAR)
+    dy = snap(main.bottom() - TRACK_CLEAR)
+    sheet.absorb(lower, dy, lower.placed)
+    for channel in (cascode_channel, cascode_below):
+        channel.shift(dy)
+    print(f"main channel: {main.count} tracks from y = {main.top:.2f} to {main.bottom():.2f} um", flush=True)
+
+    # Tie the lower band's sources and taps to a ground rail under it
+    rail_top = snap(min(placed.extent()[1] for placed in lower.placed) - 0.5)
     rail = (snap(rail_top - 0.52), rail_top)
-    for placed in stacks:
-        x0, y0, x1, _ = placed.box("b")
-        sheet.rect("met1", x0, rail[0], x1, y0 + 0.01)
     ground_x = snap(EDGE / 2)
-    sheet.rect("met1", ground_x - 0.16, rail[0], run_row[-1].box("b")[2], rail[1])
-    gate_track = snap(rail[0] - 0.14 - TRACK_WIDTH / 2 - CLEAR)
-    gated = [(sinks[letter][0], placed) for letter, placed in sink_row if letter != "D"]
-    gated += [(item, placed) for (item, _), placed in zip(lower_run, run_row)]
-    gate_x = []
-    for item, placed in gated:
-        if item.nodes[1] == vnb:
-            x, y = placed.centre("g")
-            sheet.vertical(vnb, x, y, gate_track)
-            gate_x.append(x)
-    sheet.across(gate_track, min(gate_x), max(gate_x))
+    grounded = [[placed for _, placed in column] for column in columns] + [bias_cells] + [[placed] for _, placed in singles]
+    rail_right = ground_x
+    for cells in grounded:
+        x = cells[0].centre("b")[0]
+        for placed in cells:
+            sheet.via(x, placed.centre("s")[1])
+        sheet.vertical(vss, x, cells[0].centre("s")[1], sum(rail) / 2)
+        rail_right = max(rail_right, x)
+    sheet.rect("met1", ground_x - 0.16, rail[0], rail_right + 0.16, rail[1])
 
-    # Draw the channel, then the risers and ports
-    top = snap(WELL_MARGIN + TOP_ROOM)
-    channel.draw(sheet)
-    for net, x in risers.items():
-        sheet.port(net, x, channel.y(net), top)
-    sheet.vertical(tail_net, tail_x, channel.y(tail_net), snap(sum(RAIL) / 2))
-    sheet.rect("met1", tail_rail[0], RAIL[0], max(tail_rail[1], tail_x + 0.16), RAIL[1])
-    sheet.rect("met1", supply_rail[0], RAIL[0], supply_rail[1], RAIL[1])
-    supply_x = sheet.free_x("vdd", upper_row[2][1].centre("s")[0], RAIL[0], top)
-    sheet.port("vdd", supply_x, snap(sum(RAIL) / 2), top)
-    sheet.port("vss", ground_x, snap(sum(rail) / 2), top)
+    # Draw the channels, then the capacitor's bottom plate link, risers and ports
+    for channel in (pair_channel, load_channel, supply_channel, cascode_channel, cascode_below, main):
+        channel.draw(sheet)
+    plate_pad = capacitor.centre("bot")
+    sheet.vertical(cz, plate_pad[0], res_row[0].centre("b")[1], plate_pad[1])
+    for net, (x, y) in ports.items():
+        sheet.port(net, x, y, top)
+    sheet.port(vg, top_pad[0], main.y(vg), top)
+    supply_x = sheet.free_x(vdd, supply_upper[1][1].centre("s")[0], RAIL[0], top)
+    sheet.port(vdd, supply_x, sum(RAIL) / 2, top)
+    sheet.port(vss, ground_x, sum(rail) / 2, top)
     sheet.check()
 
     # Report the matched groups
-    def members(row, names):
+    def members(rows, names):
         found = {name: [] for name in names.values()}
-        for letter, placed in row:
-            if letter in names:
-                found[names[letter]].append(placed.reference)
+        for row in rows:
+            for key, placed in row:
+                if key in names:
+                    found[names[key]].append(placed.reference)
         return found
 
     devices.report_matching(sheet.cell, {
-        "input pair": members(pair_row, {"A": "XMA", "B": "XMB"}),
-        "first-stage load": members(load_row, {"A": "XMLA", "B": "XMLB"}),
-        "folding cascodes": members(cascode_row, {"A": "XMCA", "B": "XMCB"}),
-        "folding sinks": members(sink_row, {"A": "XMFA1-2", "B": "XMFB1-2"}),
-    }, WELL_MARGIN)
+        "input pair": members((pair_upper, pair_lower), {"A": "XMA", "B": "XMB"}),
+        "first-stage load": members((load_upper, load_lower), {"A": "XMLA", "B": "XMLB"}),
+        "folding cascodes": members(cascode_rows, {"A": "XMCA", "B": "XMCB"}),
+        "folding sinks": members(columns, {"A": "XMFA1-4", "B": "XMFB1-4"}),
+    }, WELL_MARGIN, along=True)
 
     # Check the top edge and the clearance the core's metal3 channel needs
     (x0, y0), (x1, y1) = sheet.cell.bounding_box()
@@ -550,6 +873,14 @@ def build():
         if shapes and max(point[1] for shape in shapes for point in shape.points) > top - TOP_CLEARANCE:
             raise ValueError(f"{layer} lies within {TOP_CLEARANCE} um of the top edge")
     return sheet.cell, dict(sheet.pins)
+
+
+def gate_of(inst, name):
+    return inst[name].nodes[1]
+
+
+def drain_of(inst, name):
+    return inst[name].nodes[0]
 
 
 def main():
