@@ -20,7 +20,7 @@ OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 PAIR_ROWS = ("DABBAABBAD", "DBAABBAABD")
 QUAD_ROWS = ("DABD", "DBAD")
 
-# Fingers of a pair cell, and the widest finger and cell of the supply rows (um)
+# Pair fingers, widest supply finger and cell (um)
 PAIR_FINGERS = 4
 SUPPLY_FINGER = 25.0
 SUPPLY_CELL = 26.0
@@ -37,13 +37,16 @@ BLOCK_GAP = 2.0
 LOAD_PITCH = 3.6
 LOAD_GATE_LINE = 1.0
 LOAD_MARGIN = 1.0
+LOAD_DRAIN_END = 0.25
+GATE_JOG = 0.65
 
-# Folding sinks: dummy width, and the metal3 links between the two cells of a member
+# Sink dummies and the metal3 links between a member's cells (um)
 SINK_DUMMY_WIDTH = 5.0
 LINK_PITCH = 1.0
 LINK_OFFSET = 0.6
+LINK_INSET = 1.5
 
-# Folding cascodes: cell pitch, side risers past the outer cells and the lower row's pin jogs
+# Cascode pitch, side risers and pin jogs (um)
 CASCODE_PITCH = 5.0
 CASCODE_RISER = 2.5
 CASCODE_JOG = 1.5
@@ -68,7 +71,7 @@ TOP_CLEARANCE = 3.0
 # Two metal2 lines of other nets keep this pitch, a via pad and a space
 MET2_PITCH = 0.5
 
-# A row faces up (pins above the diffusion) or down; mirrored cells are reflected in x
+# Transforms of rows facing up or down, plain or mirrored in x
 ORIENT = {("up", False): (0, False), ("up", True): (2, True), ("down", False): (0, True), ("down", True): (2, False)}
 
 # Space from a track's centre to the metal1 of a row beside the channel
@@ -165,16 +168,19 @@ class Sheet:
                 self.via(x, y)
         self.drawn.append((net, x, min(y0, y1), max(y0, y1)))
 
+    def clear(self, net, x, y0, y1):
+        """Tells whether a metal2 line of net at x from y0 to y1 clears every other net's line."""
+        y0, y1 = min(y0, y1), max(y0, y1)
+        return all(abs(x - ox) >= MET2_PITCH or (other == net and abs(x - ox) < 1e-6)
+                   or oy1 < y0 - CLEAR or oy0 > y1 + CLEAR
+                   for other, ox, oy0, oy1 in self.verticals + self.drawn)
+
     def free_x(self, net, near, y0, y1, low=-1e9, high=1e9, step=0.05):
         """Finds the x nearest to near, within low and high, where a metal2 line from y0 to y1 clears the rest."""
-        y0, y1 = min(y0, y1), max(y0, y1)
         for index in range(2000):
             offset = (index + 1) // 2 * step * (1 if index % 2 else -1)
             x = snap(near + offset)
-            if low - 1e-6 <= x <= high + 1e-6 and all(
-                    abs(x - ox) >= MET2_PITCH or (other == net and abs(x - ox) < 1e-6)
-                    or oy1 < y0 - CLEAR or oy0 > y1 + CLEAR
-                    for other, ox, oy0, oy1 in self.verticals + self.drawn):
+            if low - 1e-6 <= x <= high + 1e-6 and self.clear(net, x, y0, y1):
                 return x
         raise ValueError(f"no room for a vertical of {net} near x = {near:.2f}")
 
@@ -354,6 +360,19 @@ def riser(sheet, channel, net, near, far):
     return x
 
 
+def mirrored_risers(sheet, channel, nets, centre, offset, far, step=0.05):
+    """Picks the smallest offset from offset up at which two nets' lines, mirrored about centre,
+    both clear the rest, and reserves them."""
+    for index in range(400):
+        xs = [snap(centre - offset - index * step), snap(centre + offset + index * step)]
+        if all(channel.spans[net][0] <= x <= channel.spans[net][1] and sheet.clear(net, x, channel.y(net), far)
+               for net, x in zip(nets, xs)):
+            for net, x in zip(nets, xs):
+                sheet.reserve(net, x, channel.y(net), far)
+            return xs
+    raise ValueError(f"no mirrored places for {' and '.join(nets)}")
+
+
 def fixed(net, placed, name, x=None):
     x = placed.centre(name)[0] if x is None else snap(x)
     return net, placed, name, x, x, x
@@ -365,9 +384,10 @@ def pair_block(sheet, inst, left):
     members = sum(row.count("A") for row in PAIR_ROWS)
     cell = devices.mosfet(pair.model, pair.params["w"] / members, pair.params["l"], nf=PAIR_FINGERS)
     dummy = devices.mosfet(pair.model, pair.params["w"] / members / PAIR_FINGERS, pair.params["l"], tie="all")
-    print(f"pair: {members} cells of {cell.cell.name} a device", flush=True)
+    print(f"input pair: {members} cells of {cell.cell.name} a device, rows {' over '.join(PAIR_ROWS)} (D dummy)",
+          flush=True)
 
-    # Place the upper row facing down and the lower row, mirrored, facing up
+    # Place both rows
     tap = snap(left + WELL_OVERHANG - bounds(dummy)[0] + dummy.pins["b"].x)
     rows = []
     for pattern, facing, mirrored in zip(PAIR_ROWS, ("down", "up"), (False, True)):
@@ -376,7 +396,9 @@ def pair_block(sheet, inst, left):
     upper, lower = rows
     right = snap(max(placed.extent()[2] for _, placed in upper) + WELL_OVERHANG)
 
-    # Link gates and drains, the upper row's drains at the left end of their bus and the lower's at the right
+    # Link gates and drains
+    # The rows' drains drop from opposite ends of their buses, so that no two pins of the rows
+    # share a metal2 column.
     gate_net = {"A": inst["XMA"].nodes[1], "B": inst["XMB"].nodes[1]}
     drain_net = {"A": inst["XMA"].nodes[0], "B": inst["XMB"].nodes[0]}
     requests = []
@@ -388,7 +410,7 @@ def pair_block(sheet, inst, left):
                 requests.append((drain_net[key], placed, "d", x0 + 0.16, x1 - 0.16, x0 + 0.16 if end == 0 else x1 - 0.16))
     channel = facing_channel(sheet, [p for _, p in upper], [p for _, p in lower], requests)
 
-    # Draw the well 3 um past the gates
+    # Draw the well
     gate_top = upper[0][1].extent("diff")[3]
     gate_bottom = lower[0][1].extent("diff")[1]
     well = (left, snap(gate_bottom - WELL_MARGIN), right, snap(gate_top + WELL_MARGIN))
@@ -407,20 +429,22 @@ def load_block(sheet, inst, left):
         "D": devices.mosfet(load.model, width, load.params["l"], tie="all"),
     }
 
-    # Turn the upper row's cells so that the sources are on top, and reflect the lower row's
+    print(f"first-stage load: {cells['B'].cell.name} cells, rows {' over '.join(QUAD_ROWS)} (D dummy)", flush=True)
+
+    # Place both rows of turned cells
     origin = snap(left - bounds(cells["D"], rotation=3)[0])
     upper = [(key, sheet.place(cells[key], origin + index * LOAD_PITCH, 0.0, rotation=3))
              for index, key in enumerate(QUAD_ROWS[0])]
     lower = [(key, sheet.place(cells[key], origin + index * LOAD_PITCH, 0.0, rotation=1, flip=True))
              for index, key in enumerate(QUAD_ROWS[1])]
 
-    # Link the drains, the lower row's at the far end of its drain strip
+    # Link the drains
     net = {"A": inst["XMLA"].nodes[0], "B": inst["XMLB"].nodes[0]}
     requests = [fixed(net[key], placed, "d") for key, placed in upper if key != "D"]
-    requests += [fixed(net[key], placed, "d", placed.x + 0.25) for key, placed in lower if key != "D"]
+    requests += [fixed(net[key], placed, "d", placed.x + LOAD_DRAIN_END) for key, placed in lower if key != "D"]
     channel = facing_channel(sheet, [p for _, p in upper], [p for _, p in lower], requests)
 
-    # Join each row's gates on a line inside the row
+    # Join each row's gates
     for row, line in ((upper, -LOAD_GATE_LINE), (lower, snap(lower[0][1].y + LOAD_GATE_LINE))):
         pads = [placed.box("g") for key, placed in row if key != "D"]
         sheet.across(line, min(p[0] for p in pads) + 0.16, max(p[2] for p in pads) - 0.16)
@@ -436,7 +460,7 @@ def supply_block(sheet, inst, left):
     plans = (("down", tails), ("up", [inst[name] for name in ("XMBS", "XMBC", "XMP2")]))
 
     def lay(facing, items, start):
-        # Lay the cells out from a left tap, shared between cells of one device
+        # Lay out one row
         scratch = Sheet("scratch")
         row = []
         for item in items:
@@ -450,7 +474,7 @@ def supply_block(sheet, inst, left):
         return row
 
     def fixed_pins(row):
-        # Gate pads and single-pad drains of a row, by x
+        # Collect the fixed pins
         pins = []
         for item, placed in row:
             pins.append((placed.centre("g")[0], item.nodes[1]))
@@ -459,7 +483,9 @@ def supply_block(sheet, inst, left):
                 pins.append(((x0 + x1) / 2, item.nodes[0]))
         return pins
 
-    # Move the lower row right until no pin of it shares a metal2 column with the upper row's
+    # Offset the lower row
+    # The lower row moves right until none of its fixed pins shares a metal2 column with the
+    # upper row's.
     upper = lay(*plans[0], left)
     taken = fixed_pins(upper)
     for step in range(40):
@@ -474,7 +500,7 @@ def supply_block(sheet, inst, left):
                      for item, placed in row])
     upper, lower = rows
 
-    # Link gates at their pads and drains anywhere along their bus
+    # Link gates and drains
     requests = []
     for item, placed in upper + lower:
         requests.append(fixed(item.nodes[1], placed, "g"))
@@ -499,9 +525,10 @@ def sink_block(sheet, inst, circuit, centre, gap):
         for key in "AB"
     }
     cells["D"] = devices.mosfet(unit.model, SINK_DUMMY_WIDTH, unit.params["l"], nf=count, series=True, tie="all")
-    print(f"sinks: two columns of {cells['A'].cell.name}, {' and '.join(QUAD_ROWS)} from the top", flush=True)
+    print(f"folding sinks: {cells['A'].cell.name} cells, columns {' and '.join(QUAD_ROWS)} top down (D dummy)",
+          flush=True)
 
-    # Stack the rows down both columns, a tap strip between rows
+    # Stack the rows
     x_left = snap(centre - gap / 2 - bounds(cells["A"])[2])
     x_right = snap(2 * centre - x_left)
     columns = [[], []]
@@ -533,8 +560,10 @@ def sink_block(sheet, inst, circuit, centre, gap):
             start_x, _ = upper.centre(name)
             end_x, _ = lower.centre(name)
             side_x = snap(end_x + outward * LINK_OFFSET)
-            y_high = snap(upper.box(name)[3] - 1.5 - level * LINK_PITCH)
-            y_low = snap(lower.box(name)[1] + 1.5 + level * LINK_PITCH)
+            y_high = snap(upper.box(name)[3] - LINK_INSET - level * LINK_PITCH)
+            y_low = snap(lower.box(name)[1] + LINK_INSET + level * LINK_PITCH)
+            if y_high < upper.box(name)[1] + 0.16 or y_low > lower.box(name)[3] - 0.16:
+                raise ValueError(f"sink cells of {width} um are too narrow for the metal3 links")
             devices.via_stack(sheet.cell, start_x, y_high, "met1", "met3")
             sheet.across(y_high, start_x, side_x, 0.3, "met3")
             devices.via_stack(sheet.cell, side_x, y_high, "met2", "met3")
@@ -543,7 +572,7 @@ def sink_block(sheet, inst, circuit, centre, gap):
             sheet.across(y_low, side_x, end_x)
             level += 1
 
-    # Drop the drains beside the lower cells' pads, and run each column's gates to a line at its outer end
+    # Link drains and gates
     links = []
     for column, sign in zip(columns, (1, -1)):
         for row, (key, placed) in enumerate(column):
@@ -554,7 +583,7 @@ def sink_block(sheet, inst, circuit, centre, gap):
                 x = snap(x - sign * LINK_OFFSET)
                 sheet.across(y, x, placed.centre("d")[0])
             links.append((inst[f"XMF{key}1"].nodes[0], x, placed, "d"))
-        gate_x = snap(column[0][1].centre("g")[0] + sign * 0.65)
+        gate_x = snap(column[0][1].centre("g")[0] + sign * GATE_JOG)
         gated = [placed for key, placed in column if key != "D"]
         for placed in gated:
             x, y = placed.centre("g")
@@ -571,8 +600,11 @@ def cascode_block(sheet, inst, centre):
     width = cascode.params["w"] / members
     cell = devices.mosfet(cascode.model, width, cascode.params["l"])
     dummy = devices.mosfet(cascode.model, width, cascode.params["l"], tie="all")
+    print(f"folding cascodes: {cell.cell.name} cells, rows {' over '.join(QUAD_ROWS)} (D dummy)", flush=True)
 
-    # Space the cells along each row, mirrored where the mirror image of the other row's cell sits
+    # Place both rows
+    # Cells right of the centre in the upper row, and left of it in the lower, are mirrored, so that
+    # the quad is its own mirror image with A and B exchanged.
     rows = []
     for row_index, (pattern, facing) in enumerate(zip(QUAD_ROWS, ("down", "up"))):
         row = []
@@ -614,7 +646,7 @@ def cascode_block(sheet, inst, centre):
         x, y = placed.centre(name)
         sheet.across(y, x, side)
 
-    # Keep the upper sources' drops clear, then rise from the channel between the upper cells
+    # Reserve sources, pick risers
     links = []
     for key, placed in upper:
         if key != "D":
@@ -626,7 +658,7 @@ def cascode_block(sheet, inst, centre):
         x = riser(sheet, channel, net, near, 1e3)
         risers.append((net, x, channel))
 
-    # Take the lower sources out under the row to a line at either side
+    # Route the lower sources sideways
     below = Channel()
     reach = CASCODE_PITCH * 2 + CASCODE_RISER
     for key, placed in lower:
@@ -653,10 +685,9 @@ def bias_block(sheet, inst, circuit, left):
                                 series=True, tie="source", diode=True)
     half_tap = devices.TAP_WIDTH / 2000
 
-    # Stack the bias cells with a tap strip over, between and under them
+    # Stack the bias cells
     origin = snap(left - bounds(stack_cell)[0])
     cells = []
-    strip_top = snap(-STRIP_SPACE + STRIP_GAP)
     top = 0.0
     strips = []
     for _ in range(parts):
@@ -669,19 +700,22 @@ def bias_block(sheet, inst, circuit, left):
     for strip in strips:
         devices.tap_strip(sheet.cell, min(xs) - half_tap, strip - 2 * half_tap, max(xs) + half_tap, strip)
 
-    # Join the cells' inner nodes and diode straps on metal2
+    # Join inner nodes and straps
     links = []
     vnb = first.nodes[1]
     for name, net in mids(units).items():
         x = cells[0].centre(name)[0]
         sheet.vertical(net, x, cells[-1].centre(name)[1], cells[0].centre(name)[1])
     strap_x = snap((cells[0].centre("m1")[0] + cells[0].centre("m2")[0]) / 2)
-    strap_y = lambda placed: snap(placed.box("g")[1] + 0.16)  # noqa: E731
+
+    def strap_y(placed):
+        return snap(placed.box("g")[1] + 0.16)
+
     for placed in cells[:-1]:
         sheet.via(strap_x, strap_y(placed))
     links.append((vnb, strap_x, cells[-1], None))
 
-    # Place the cascode bias diode and the second-stage sink beside the stack
+    # Place the diode and sink
     diode = devices.mosfet(inst["XMNC"].model, inst["XMNC"].params["w"], inst["XMNC"].params["l"], tie="source", diode=True)
     sink = devices.mosfet(inst["XMN21"].model, inst["XMN21"].params["w"], inst["XMN21"].params["l"], tie="source")
     singles = []
@@ -708,11 +742,11 @@ def build():
     sheet = Sheet(CELL)
     top = snap(WELL_MARGIN + TOP_ROOM)
 
-    # Place the input pair in its own well on the left
+    # Place the input pair
     pair_upper, pair_lower, pair_channel, pair_well = pair_block(sheet, inst, EDGE)
     centre = snap((pair_well[0] + pair_well[2]) / 2)
 
-    # Join the pair's sources and taps to rails over and under the rows, and the rails at both ends
+    # Tie the pair to its rails
     lower_y = pair_lower[0][1].y
     tail_rails = (RAIL, (snap(lower_y - RAIL[1]), snap(lower_y - RAIL[0])))
     for row, (low, high) in zip((pair_upper, pair_lower), tail_rails):
@@ -723,7 +757,7 @@ def build():
     for x in (pair_upper[0][1].centre("b")[0], pair_upper[-1][1].centre("b_right")[0]):
         sheet.vertical(tail_net, x, sum(tail_rails[0]) / 2, sum(tail_rails[1]) / 2)
 
-    # Place the load and the supply rows in one well right of the pair's
+    # Place the supply well
     supply_left = snap(pair_well[2] + WELL_GAP)
     load_upper, load_lower, load_channel = load_block(sheet, inst, snap(supply_left + LOAD_MARGIN))
     load_right = max(placed.extent()[2] for _, placed in load_upper + load_lower)
@@ -735,7 +769,7 @@ def build():
     if lowest < supply_well[1] + WELL_MARGIN:
         raise ValueError("the load and supply rows reach within 3 um of the well's bottom")
 
-    # Join the supply sources and taps to a rail over the rows and one under each lower row
+    # Tie the supply rails
     supply_rail = (snap(supply_lower[0][1].y - RAIL[1]), snap(supply_lower[0][1].y - RAIL[0]))
     load_rail = (snap(load_lower[0][1].y - RAIL[1]), snap(load_lower[0][1].y - RAIL[0]))
     for row, (low, high), sides in ((supply_upper, RAIL, ("b", "b_right")), (supply_lower, supply_rail, ("b", "b_right")),
@@ -748,7 +782,9 @@ def build():
     sheet.vertical(vdd, load_lower[0][1].centre("s")[0], sum(load_rail) / 2, sum(RAIL) / 2)
     sheet.vertical(vdd, supply_lower[-1][1].centre("b_right")[0], sum(supply_rail) / 2, sum(RAIL) / 2)
 
-    # Lay out the lower band in a sheet of its own, its top at y = 0
+    # Lay out the lower band
+    # The band is drawn in a sheet of its own with its top at y = 0, and moved under the main
+    # channel once that is sized.
     lower = Sheet("lower")
     gap = 2 * (2 * CASCODE_PITCH + CASCODE_RISER + 0.5)
     columns, sink_links = sink_block(lower, inst, circuit, centre, gap)
@@ -759,7 +795,7 @@ def build():
     bias_cells, singles, bias_links, strap_y = bias_block(lower, inst, circuit, snap(sink_right + BLOCK_GAP))
     bias_right = max(placed.extent()[2] for _, placed in singles)
 
-    # Place the zero resistor under the capacitor's bottom plate pad, right of the bias devices
+    # Place the resistor and capacitor
     cap = devices.cap_mim(inst["XCC"].params["w"], inst["XCC"].params["l"])
     cap_box = bounds(cap, rotation=2, flip=True)
     plate = turned_box(cap.pins["bot"].box, 2, True)
@@ -779,13 +815,15 @@ def build():
     res_links = [(o1, res_row[-1].centre("b")[0], res_row[-1], "b")]
     capacitor = sheet.place(cap, snap(pad_x - plate_x), snap(RAIL[1] - cap_box[3]), rotation=2, flip=True)
 
-    # Collect the main channel's links from the upper band
+    # Collect upper links
     main = Channel()
-    for net, near in ((drain_of(inst, "XMA"), centre - 2.0), (drain_of(inst, "XMB"), centre + 2.0)):
-        main.add(net, riser(sheet, pair_channel, net, near, -1e3), pair_channel.y(net))
+    drains = [inst["XMA"].nodes[0], inst["XMB"].nodes[0]]
+    for net, x in zip(drains, mirrored_risers(sheet, pair_channel, drains, centre, 2.0, -1e3)):
+        main.add(net, x, pair_channel.y(net))
     ports = {}
-    for net, near in ((gate_of(inst, "XMA"), centre - 6.0), (gate_of(inst, "XMB"), centre + 6.0)):
-        ports[net] = (riser(sheet, pair_channel, net, near, top), pair_channel.y(net))
+    gates = [inst["XMA"].nodes[1], inst["XMB"].nodes[1]]
+    for net, x in zip(gates, mirrored_risers(sheet, pair_channel, gates, centre, 5.0, top)):
+        ports[net] = (x, pair_channel.y(net))
     load_middle = (load_upper[1][1].x + load_upper[2][1].x) / 2
     for net in (inst["XMLA"].nodes[0], inst["XMLB"].nodes[0]):
         main.add(net, riser(sheet, load_channel, net, load_middle, -1e3), load_channel.y(net))
@@ -799,7 +837,7 @@ def build():
     top_pad = capacitor.centre("top")
     main.add(vg, *top_pad)
 
-    # Collect its links from the lower band, read once the band is placed
+    # Collect lower links
     for net, x, placed, name in sink_links + cascode_links + res_links:
         main.add(net, x, lambda placed=placed, name=name: placed.centre(name)[1])
     for net, x, channel in cascode_risers:
@@ -810,7 +848,7 @@ def build():
         else:
             main.add(net, placed.centre(name)[0], lambda placed=placed, name=name: placed.centre(name)[1])
 
-    # Size the main channel under the upper band and hang the lower band under it
+    # Size the main channel
     number, datatype = devices.LAYER["met1"]
     upper_low = min(point[1] for shape in sheet.cell.get_polygons(layer=number, datatype=datatype) for point in shape.points)
     main.allocate(upper_low - TRACK_CLEAR)
@@ -820,7 +858,7 @@ def build():
         channel.shift(dy)
     print(f"main channel: {main.count} tracks from y = {main.top:.2f} to {main.bottom():.2f} um", flush=True)
 
-    # Tie the lower band's sources and taps to a ground rail under it
+    # Tie the ground rail
     rail_top = snap(min(placed.extent()[1] for placed in lower.placed) - 0.5)
     rail = (snap(rail_top - 0.52), rail_top)
     ground_x = snap(EDGE / 2)
@@ -834,7 +872,7 @@ def build():
         rail_right = max(rail_right, x)
     sheet.rect("met1", ground_x - 0.16, rail[0], rail_right + 0.16, rail[1])
 
-    # Draw the channels, then the capacitor's bottom plate link, risers and ports
+    # Draw channels and ports
     for channel in (pair_channel, load_channel, supply_channel, cascode_channel, cascode_below, main):
         channel.draw(sheet)
     plate_pad = capacitor.centre("bot")
@@ -847,7 +885,7 @@ def build():
     sheet.port(vss, ground_x, sum(rail) / 2, top)
     sheet.check()
 
-    # Report the matched groups
+    # Report matched groups
     def members(rows, names):
         found = {name: [] for name in names.values()}
         for row in rows:
@@ -863,7 +901,7 @@ def build():
         "folding sinks": members(columns, {"A": "XMFA1-4", "B": "XMFB1-4"}),
     }, WELL_MARGIN, along=True)
 
-    # Check the top edge and the clearance the core's metal3 channel needs
+    # Check the top edge
     (x0, y0), (x1, y1) = sheet.cell.bounding_box()
     if abs(y1 - top) > 1e-6:
         raise ValueError(f"the cell reaches y = {y1:.3f}, above its top edge at {top:.3f}")
@@ -873,14 +911,6 @@ def build():
         if shapes and max(point[1] for shape in shapes for point in shape.points) > top - TOP_CLEARANCE:
             raise ValueError(f"{layer} lies within {TOP_CLEARANCE} um of the top edge")
     return sheet.cell, dict(sheet.pins)
-
-
-def gate_of(inst, name):
-    return inst[name].nodes[1]
-
-
-def drain_of(inst, name):
-    return inst[name].nodes[0]
 
 
 def main():
