@@ -62,7 +62,7 @@ SIM := signoff sim signoff/sibvref.toml
 sweeps: setup layout
 	@mkdir -p build/sweeps
 	for corner in tt ss ff; do \
-	  $(SIM) review_forced_vg --corner $$corner --schematic --at temp=-40,27,125 --out build/sweeps/forced_vg_$$corner; \
+	  $(SIM) review_forced_vg --corner $$corner --at temp=-40,27,125 --out build/sweeps/forced_vg_$$corner; \
 	done 2>&1 | tee build/sweeps/forced_vg.log
 	{ $(SIM) review_margins --corner ss --schematic --out build/sweeps/margins_ss; \
 	  $(SIM) review_margins --corner ss --schematic --at temp=125 --out build/sweeps/margins_ss_hot; \
@@ -75,7 +75,7 @@ sweeps: setup layout
 	$(SIM) review_mirror_ratio --corner ss --schematic --at temp=-40,27,125 --out build/sweeps/mirror_ratio 2>&1 | tee build/sweeps/mirror_ratio.log
 	$(SIM) review_mismatch --corner tt --schematic --samples 30 --at temp=-40,27,125 --out build/sweeps/mismatch 2>&1 | tee build/sweeps/mismatch.log
 	for corner in ss ff fs; do \
-	  $(SIM) review_loop_current --corner $$corner --schematic --at vos=0.03,0.015,0,-0.04,-0.08,-0.12 --out build/sweeps/loop_current_$$corner; \
+	  $(SIM) review_loop_current --corner $$corner --at vos=0.03,0.015,0,-0.04,-0.08,-0.12 --out build/sweeps/loop_current_$$corner; \
 	done 2>&1 | tee build/sweeps/loop_current.log
 	for corner in tt ss ff fs sf; do \
 	  $(SIM) review_pulldown --corner $$corner --schematic --out build/sweeps/pulldown_$$corner; \
@@ -92,7 +92,6 @@ sweeps: setup layout
 	  $(SIM) review_slow_ramp --corner $$corner --schematic --out build/sweeps/slow_ramp_$$corner; \
 	  $(SIM) review_sag --corner $$corner --schematic --out build/sweeps/sag_$$corner; \
 	done 2>&1 | tee build/sweeps/supply_events.log
-	$(SIM) trim --corner tt --samples 30 --out build/sweeps/trim_mismatch 2>&1 | tee build/sweeps/trim_mismatch.log
 
 # Runs outside CI: each block's shortest bench at the crossings of the passives against the
 # transistors (configuration benches/review/crossings.toml)

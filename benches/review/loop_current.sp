@@ -24,11 +24,15 @@ Iprobe 0 vgo dc 0 ac 0
 
 .control
 op
+
+* read the branch current as Vref's share of 0.6 V
+* Vref is the branch current times Rref, so the share needs no device name and reads the
+* extracted core as well as the schematic.
 let vref_mv = v(vref) * 1000
-let branch_ua = abs(@m.xcore.xmirror.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let current_share = v(vref) / 0.6
 let vs_va_mv = (v(vs_amp) - v(va)) * 1000
 echo "vref_mv = $&vref_mv"
-echo "branch_ua = $&branch_ua"
+echo "current_share = $&current_share"
 echo "vs_va_mv = $&vs_va_mv"
 
 * inject voltage

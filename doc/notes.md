@@ -392,6 +392,51 @@ worst sample to -98 uV (extracted). The cost is the tail's headroom with vtemp (
 when cold: 0.12 V at ss and 0.074 V at sf, where the tail current falls from 1.70 to 1.45 uA. The
 buffer still tracks within 0.1 mV there.
 
+## Amplifier offset and drift (design review R34, R40)
+
+The folded amplifier's offset drifted 90 uV sigma from -40 to 125 C (review_mismatch, 30 samples
+at tt, schematic), with 506 uV sigma at 27 C. Its sinks ran at gm/ID 14, so their Vth mismatch
+reached the input almost one for one, and the tail (L = 8) and the sink bias (L = 4) copied vt at
+different lengths. The redesign went through these failures:
+- A pair of three times the area at the landed W/L of 45 left the tail only 61 mV at sf, -40 C,
+  where the pair's Vsg is about 0.69 V. The area was kept and W/L raised to 154. The tail's margin
+  at sf and the pair's at fs, 125 C sum to about 250 mV whatever the W/L, which only sets the
+  balance.
+- Strong-inversion sinks (W = 4, four in series) needed the folding nodes at 0.47 to 0.70 V, far
+  above what the pair leaves at fs. The combined library draws nfet_01v8 mismatch as a Vth shift
+  alone, with no voff term, so a stack's share of the offset falls with its length and hardly with
+  its inversion level. The sinks are four W = 40, L = 20 devices in series, in moderate inversion.
+- With a 2 pF Miller capacitor the phase margin fell to 3 to 21 degrees. The larger pair's gate
+  capacitance shorts va to vs above about 0.7 MHz, and a two-device L = 40 load moved the mirror
+  pole to about 0.2 MHz. A single L = 20 load and 4.6 pF restored 61 to 87 degrees.
+- A 30-unit zero resistor let the start-up at tt lock into a 10 MHz oscillation. Sixteen units
+  are used.
+- Start-up took 170 us at fs, and on a slow ramp vref ran 21 mV above final. The sink bias's large
+  gate area lagged the tail, the fold overloaded, and the pair's channel charge drained only
+  through the fold's spare current. XMBS became 1.5 tail units, XMN21 a single device, and the
+  load current rose from 0.3 to 0.47 uA a side, which gives 1.8 mV and 109 us.
+- Too little second-stage current, or too wide an XMP2, left o1 far from xa, so XMLB left
+  saturation at fs and the systematic offset reached 142 uV. XMP2 is W = 3, L = 4 at 3.3 uA.
+The result is 218 uV sigma of offset and 27.7 uV sigma of drift (the same run), with the
+macro at 26.36 uA at tt. The larger pair and Miller capacitor also slow the recovery from a deep
+dip: after a 10 us dip to 0.5 V at ff Vref now peaks 317.8 mV above its final value (86.6 mV with
+the landed amplifier, startup_dip, schematic). The second stage's sink takes its bias from vt,
+which follows the mirror current that the loop is correcting, so that positive feedback is left
+for the brown-out fix (design review R36).
+
+## Amplifier layout (design review R37)
+
+The pair is drawn in two rows (D A B B A A B B A D over D B A A B B A A B D) on a well of its own,
+the load and cascodes as two-row D A B D over D B A D, and the sink stacks in two mirrored
+columns. A staggered lower cascode row first moved XMCA's centroid 2.5 um from XMCB's, and the
+cells were put on shared x positions. A tail drain and the XMBS gate pad came 0.1 um apart on
+metal2, which the script's own check stopped, and the lower supply row now shifts until no pins
+share a column. The planted layout fault no longer applied to the new script and was rewritten as
+the same slip. On the extracted core the loop keeps 67.2 degrees at tt and 54.7 at ff, 8 and 7
+degrees below the schematic: the pair well's 1.37 pF on the tail costs about 2.5 degrees, its
+gate-to-drain fringe and the load nodes most of the rest of the amplifier's 4 degrees, and the
+other leaves about 4 degrees more.
+
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
