@@ -69,7 +69,7 @@ XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.9
 * Miller capacitor and zero resistor
 * 4.6 pF holds the unity gain at 0.2 MHz (tt), below the input pole. Sixteen units give 61 to
 * 93 degrees of phase margin on the schematic.
-XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XRZ1 cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.69 l=20

@@ -74,7 +74,7 @@ XMC4 vtemp vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 * the extracted core. It also leaves M3 less Vsd than M1 and M2 at every supply, and vc follows
 * vdd poorly at sf (MN3 has 0.12 V), so PSRR at 1 kHz at sf falls from 79 dB (W=10, schematic) to 54 dB
 * (extracted).
-XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * bias and sense sources, a third of a unit on three times the degeneration
 * Three 0.69 x 200 segments give about 290 kOhm, so each source carries about 1 uA.
