@@ -2,54 +2,341 @@
 
 .subckt sibvref_mirror vdd vg va vb vref vtemp vt sense vss
 
-* source degeneration, ten res_high_po units (about 100 kOhm) a branch
-* The 0.3 V drop cuts the units' current mismatch by about 3.3 (gm Rs near 2.3 at 2.9 uA, tt).
-* Its own mismatch, about 0.2% a branch, is what is left once the units are large. I Rs is
-* Vref times 10/21 at every corner, because the branch current is Vref over Rref.
-XRS1_1 vdd s1_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_3 s1_2 s1_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_4 s1_3 s1_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_5 s1_4 s1_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_6 s1_5 s1_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_7 s1_6 s1_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_8 s1_7 s1_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_9 s1_8 s1_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS1_10 s1_9 s1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_1 vdd s2_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_2 s2_1 s2_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_3 s2_2 s2_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_4 s2_3 s2_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_5 s2_4 s2_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_6 s2_5 s2_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_7 s2_6 s2_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_8 s2_7 s2_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_9 s2_8 s2_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS2_10 s2_9 s2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_1 vdd s3_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_2 s3_1 s3_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_3 s3_2 s3_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_4 s3_3 s3_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_5 s3_4 s3_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_6 s3_5 s3_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_7 s3_6 s3_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_8 s3_7 s3_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_9 s3_8 s3_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS3_10 s3_9 s3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_1 vdd s4_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_2 s4_1 s4_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_3 s4_2 s4_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_4 s4_3 s4_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_5 s4_4 s4_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_6 s4_5 s4_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_7 s4_6 s4_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_8 s4_7 s4_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_9 s4_8 s4_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRS4_10 s4_9 s4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+* source degeneration, two parallel strings of twenty res_high_po units a branch (about 100 kOhm)
+* The 0.29 V drop cuts the units' current mismatch by about 3.3 (gm Rs near 2.3 at 2.9 uA, tt).
+* The strings' own mismatch is a large share of what is left. Two strings of twenty units hold four times
+* the area of one string of ten and halve it, to about 0.1% a branch. The unit is Rref's, so I Rs
+* stays Vref times 10/21 at every corner, because the branch current is Vref over Rref.
+XRS1A_1 vdd s1A_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_2 s1A_1 s1A_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_3 s1A_2 s1A_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_4 s1A_3 s1A_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_5 s1A_4 s1A_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_6 s1A_5 s1A_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_7 s1A_6 s1A_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_8 s1A_7 s1A_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_9 s1A_8 s1A_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_10 s1A_9 s1A_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_11 s1A_10 s1A_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_12 s1A_11 s1A_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_13 s1A_12 s1A_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_14 s1A_13 s1A_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_15 s1A_14 s1A_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_16 s1A_15 s1A_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_17 s1A_16 s1A_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_18 s1A_17 s1A_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_19 s1A_18 s1A_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1A_20 s1A_19 s1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_1 vdd s1B_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_2 s1B_1 s1B_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_3 s1B_2 s1B_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_4 s1B_3 s1B_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_5 s1B_4 s1B_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_6 s1B_5 s1B_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_7 s1B_6 s1B_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_8 s1B_7 s1B_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_9 s1B_8 s1B_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_10 s1B_9 s1B_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_11 s1B_10 s1B_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_12 s1B_11 s1B_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_13 s1B_12 s1B_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_14 s1B_13 s1B_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_15 s1B_14 s1B_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_16 s1B_15 s1B_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_17 s1B_16 s1B_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_18 s1B_17 s1B_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_19 s1B_18 s1B_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS1B_20 s1B_19 s1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_1 vdd s2A_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_2 s2A_1 s2A_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_3 s2A_2 s2A_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_4 s2A_3 s2A_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_5 s2A_4 s2A_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_6 s2A_5 s2A_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_7 s2A_6 s2A_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_8 s2A_7 s2A_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_9 s2A_8 s2A_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_10 s2A_9 s2A_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_11 s2A_10 s2A_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_12 s2A_11 s2A_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_13 s2A_12 s2A_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_14 s2A_13 s2A_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_15 s2A_14 s2A_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_16 s2A_15 s2A_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_17 s2A_16 s2A_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_18 s2A_17 s2A_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_19 s2A_18 s2A_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2A_20 s2A_19 s2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_1 vdd s2B_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_2 s2B_1 s2B_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_3 s2B_2 s2B_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_4 s2B_3 s2B_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_5 s2B_4 s2B_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_6 s2B_5 s2B_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_7 s2B_6 s2B_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_8 s2B_7 s2B_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_9 s2B_8 s2B_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_10 s2B_9 s2B_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_11 s2B_10 s2B_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_12 s2B_11 s2B_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_13 s2B_12 s2B_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_14 s2B_13 s2B_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_15 s2B_14 s2B_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_16 s2B_15 s2B_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_17 s2B_16 s2B_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_18 s2B_17 s2B_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_19 s2B_18 s2B_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS2B_20 s2B_19 s2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_1 vdd s3A_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_2 s3A_1 s3A_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_3 s3A_2 s3A_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_4 s3A_3 s3A_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_5 s3A_4 s3A_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_6 s3A_5 s3A_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_7 s3A_6 s3A_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_8 s3A_7 s3A_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_9 s3A_8 s3A_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_10 s3A_9 s3A_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_11 s3A_10 s3A_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_12 s3A_11 s3A_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_13 s3A_12 s3A_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_14 s3A_13 s3A_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_15 s3A_14 s3A_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_16 s3A_15 s3A_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_17 s3A_16 s3A_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_18 s3A_17 s3A_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_19 s3A_18 s3A_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3A_20 s3A_19 s3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_1 vdd s3B_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_2 s3B_1 s3B_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_3 s3B_2 s3B_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_4 s3B_3 s3B_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_5 s3B_4 s3B_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_6 s3B_5 s3B_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_7 s3B_6 s3B_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_8 s3B_7 s3B_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_9 s3B_8 s3B_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_10 s3B_9 s3B_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_11 s3B_10 s3B_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_12 s3B_11 s3B_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_13 s3B_12 s3B_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_14 s3B_13 s3B_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_15 s3B_14 s3B_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_16 s3B_15 s3B_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_17 s3B_16 s3B_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_18 s3B_17 s3B_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_19 s3B_18 s3B_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS3B_20 s3B_19 s3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_1 vdd s4A_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_2 s4A_1 s4A_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_3 s4A_2 s4A_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_4 s4A_3 s4A_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_5 s4A_4 s4A_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_6 s4A_5 s4A_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_7 s4A_6 s4A_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_8 s4A_7 s4A_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_9 s4A_8 s4A_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_10 s4A_9 s4A_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_11 s4A_10 s4A_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_12 s4A_11 s4A_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_13 s4A_12 s4A_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_14 s4A_13 s4A_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_15 s4A_14 s4A_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_16 s4A_15 s4A_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_17 s4A_16 s4A_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_18 s4A_17 s4A_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_19 s4A_18 s4A_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4A_20 s4A_19 s4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_1 vdd s4B_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_2 s4B_1 s4B_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_3 s4B_2 s4B_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_4 s4B_3 s4B_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_5 s4B_4 s4B_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_6 s4B_5 s4B_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_7 s4B_6 s4B_7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_8 s4B_7 s4B_8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_9 s4B_8 s4B_9 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_10 s4B_9 s4B_10 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_11 s4B_10 s4B_11 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_12 s4B_11 s4B_12 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_13 s4B_12 s4B_13 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_14 s4B_13 s4B_14 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_15 s4B_14 s4B_15 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_16 s4B_15 s4B_16 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_17 s4B_16 s4B_17 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_18 s4B_17 s4B_18 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_19 s4B_18 s4B_19 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRS4B_20 s4B_19 s4 vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* array end dummies, ends and body on vss
+* array dummies, two rows and both ends of every row, ends and body on vss
 XRSD1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRSD2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD3 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD4 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD5 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD6 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD7 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD8 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD9 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD10 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD11 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD12 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD13 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD14 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD15 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD16 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD17 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD18 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD19 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD20 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD21 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD22 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD23 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD24 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD25 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD26 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD27 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD28 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD29 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD30 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD31 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD32 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD33 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD34 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD35 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD36 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD37 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD38 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD39 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD40 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD41 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD42 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD43 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD44 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD45 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD46 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD47 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD48 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD49 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD50 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD51 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD52 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD53 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD54 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD55 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD56 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD57 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD58 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD59 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD60 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD61 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD62 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD63 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD64 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD65 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD66 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD67 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD68 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD69 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD70 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD71 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD72 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD73 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD74 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD75 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD76 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD77 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD78 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD79 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD80 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD81 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD82 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD83 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD84 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD85 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD86 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD87 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD88 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD89 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD90 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD91 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD92 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD93 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD94 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD95 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD96 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD97 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD98 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD99 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD100 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD101 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD102 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD103 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD104 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD105 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD106 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD107 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD108 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD109 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD110 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD111 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD112 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD113 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD114 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD115 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD116 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD117 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD118 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD119 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD120 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD121 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD122 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD123 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD124 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD125 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD126 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD127 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD128 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD129 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD130 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD131 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD132 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD133 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD134 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD135 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD136 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD137 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD138 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD139 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD140 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD141 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD142 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD143 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD144 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD145 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD146 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD147 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD148 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD149 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD150 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD151 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD152 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD153 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD154 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD155 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD156 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD157 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD158 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD159 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD160 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD161 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD162 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD163 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD164 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD165 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD166 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD167 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRSD168 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * mirror units, one common-centroid array
 * 120 um2 a unit for the non-PTAT budget. L=8 rather than a wider L=4 unit holds gm/ID to 8

@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 import gdstk
@@ -19,7 +20,7 @@ OUTPUT = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 
 UNITS = ["XM1", "XM2", "XM3", "XM4"]
 DUMMIES = ["XMD1", "XMD2"]
-RESISTOR_DUMMIES = ["XRSD1", "XRSD2"]
+STRINGS = "AB"
 
 UNIT_PITCH = 1.2
 BAND_PITCH = 1.2
@@ -28,6 +29,7 @@ WIRE = 0.3
 PAD = 0.32
 DEVICE_GAP = 1.0
 ARRAY_GAP = 2.0
+RISER_GAP = 0.9
 CHANNEL_CLEARANCE = 0.45
 STUB = 1.2
 VIA_DROP = 0.85
@@ -206,22 +208,45 @@ def build(circuit=None):
         return devices.mosfet(item.model, item.params["w"], item.params["l"])
 
     # Order the degeneration strings across the array
-    strings = [chain(circuit, f"XRS{index + 1}_", "vdd") for index in range(count)]
-    per_branch = len(strings[0])
-    assert per_branch % 2 == 0, "each string must start and end at the bottom of the array"
+    # Each unit row holds one string of every branch, and a dummy row lies above and below.
+    # Every string starts and ends in the channel between the two unit rows.
+    assert len(STRINGS) == 2, "the array has two unit rows, one string of each branch a row"
+    strings = [[chain(circuit, f"XRS{index + 1}{letter}_", "vdd") for index in range(count)] for letter in STRINGS]
+    for row in strings:
+        for index, string in enumerate(row):
+            assert string[-1][2] == inst[units[index]].nodes[2], f"a string of {units[index]} ends off its source"
+    per_string = len(strings[0][0])
+    assert all(len(string) == per_string for row in strings for string in row), "the strings differ in length"
+    assert per_string % 2 == 0, "each string must start and end between the unit rows"
     branch_order = list(range(count)) + list(reversed(range(count)))
-    pattern = branch_order * (per_branch // 2)
-    resistor = inst[strings[0][0][0].name.upper()]
+    pattern = branch_order * (per_string // 2)
+    resistor = inst[strings[0][0][0][0].name.upper()]
     unit_resistor = devices.res_high_po(resistor.params["l"], resistor.params["w"])
-    dummy_resistor = inst[RESISTOR_DUMMIES[0]]
-    dummy_resistor_device = devices.res_high_po(dummy_resistor.params["l"], dummy_resistor.params["w"])
-    array = [(RESISTOR_DUMMIES[0], None)]
-    taken = [0] * count
-    for branch in pattern:
-        array.append((branch, strings[branch][taken[branch]]))
-        taken[branch] += 1
-    array.append((RESISTOR_DUMMIES[1], None))
-    print(f"array of {len(array)} resistor units, {per_branch} a branch")
+    resistor_dummies = sorted((name for name in inst if re.fullmatch(r"XRSD\d+", name)), key=lambda name: int(name[4:]))
+    for name in resistor_dummies:
+        assert inst[name].params == resistor.params, f"{name} differs from the degeneration unit"
+    width = len(pattern) + 2
+    needed = 2 * width + 2 * len(STRINGS)
+    assert len(resistor_dummies) == needed, f"the array needs {needed} dummies, the netlist holds {len(resistor_dummies)}"
+    spare = iter(resistor_dummies)
+    grid = [[(next(spare), None) for _ in range(width)]]
+    for row in strings:
+        line, taken = [(next(spare), None)], [0] * count
+        for branch in pattern:
+            line.append((branch, row[branch][taken[branch]]))
+            taken[branch] += 1
+        grid.append(line + [(next(spare), None)])
+    grid.append([(next(spare), None) for _ in range(width)])
+    labels = ["top"] + list(reversed(STRINGS)) + ["bottom"]
+    print(f"degeneration array of {sum(map(len, grid))} units in {len(grid)} rows of {width}, top first (d dummy):")
+    for label, line in zip(labels, reversed(grid)):
+        print(f"  {label:6s} " + "".join("d" if link is None else str(key + 1) for key, link in line))
+    print("units per row and branch  " + "  ".join(f"{letter:>3s}" for letter in STRINGS))
+    for index, name in enumerate(units):
+        found = [sum(1 for key, link in line if link is not None and key == index) for line in grid[1:-1]]
+        print(f"  {name:24s}" + "  ".join(f"{number:3d}" for number in found))
+    print(f"  {'dummies':24s}" + "  ".join(f"{sum(1 for _, link in line if link is None):3d}" for line in grid[1:-1])
+          + f"  and {2 * width} in the dummy rows")
 
     # Order the long source resistors in six rows, the two supply ends joined in the middle
     long_strings = [chain(circuit, "XRS5_", "vdd"), chain(circuit, "XRS6_", "vdd")]
@@ -238,11 +263,10 @@ def build(circuit=None):
     supply_column = 0.5
 
     array_x = 1.8
-    array_spots = []
-    for index, (key, _) in enumerate(array):
-        device = dummy_resistor_device if isinstance(key, str) else unit_resistor
-        array_spots.append(Spot(device, array_x + index * UNIT_PITCH))
-    array_right = array_spots[-1].x + unit_resistor.cell.bounding_box()[1][0]
+    grid_spots = [[Spot(unit_resistor, array_x + index * UNIT_PITCH) for index in range(width)] for _ in grid]
+    array_right = grid_spots[0][-1].x + unit_resistor.cell.bounding_box()[1][0]
+    source_nets = [inst[name].nodes[2] for name in units]
+    riser_x = {net: snap(array_right + RISER_GAP + index * TRACK) for index, net in enumerate(source_nets)}
 
     # Split every unit into one finger a row, in a Latin square
     # Row r holds the units in the order r, r + 1, ... (mod count), so every unit has one finger
@@ -250,7 +274,7 @@ def build(circuit=None):
     # any other unit's. A dummy finger closes each row at either end.
     square = [[units[(row + column) % count] for column in range(count)] for row in range(count)]
     pitch = unit_device.pins["b_right"].x - unit_device.pins["b"].x
-    left = array_right + ARRAY_GAP - unit_device.cell.bounding_box()[0][0]
+    left = max(riser_x.values()) + ARRAY_GAP - unit_device.cell.bounding_box()[0][0]
     rows = []
     for names in square:
         rows.append([Spot(unit_device, left + index * pitch) for index in range(count + 2)])
@@ -281,6 +305,13 @@ def build(circuit=None):
     mcb = Spot(single("XMCB"), after(mt.x + mt.device.pins["b_right"].x, single("XMCB")))
     sinks = []
     x = after(mcb.x + mcb.device.pins["b_right"].x, single("XMN1"), 2.5)
+
+    # Keep the sinks' taps clear of the riser from the band's far end
+    band_end = band_spots[-1].px("a")
+    first = x + single("XMN1").pins["b"].x
+    last = first + sum(single(name).pins["b_right"].x - single(name).pins["b"].x for name in ("XMN1", "XMN2", "XMN3"))
+    if first - DEVICE_GAP < band_end < last + DEVICE_GAP:
+        x = after(band_end, single("XMN1"))
     for name in ("XMN1", "XMN2", "XMN3"):
         sinks.append(Spot(single(name), x))
         x += single(name).pins["b_right"].x - single(name).pins["b"].x
@@ -307,22 +338,33 @@ def build(circuit=None):
 
     # Collect the pins of the channel under the first row
     below = Channel(-1)
-    above_array = Channel(+1)
+    links = [Channel(+1) for _ in range(len(grid) - 1)]
     between = Channel(+1)
     sources = [below] + [Channel(-1) for _ in range(count - 1)]
     drains = [Channel(+1) for _ in range(count)]
     outputs = [Channel(+1) for _ in range(count)]
 
-    for index, (key, link) in enumerate(array):
-        spot = array_spots[index]
-        if link is None:
-            below.add("vss", spot.px("a"), lambda s=spot: s.centre("a")[1])
-            continue
-        _, node_in, node_out = link
-        order = strings[key].index(link)
-        bottom, top = (node_in, node_out) if order % 2 == 0 else (node_out, node_in)
-        below.add(bottom, spot.px("a"), lambda s=spot: s.centre("a")[1])
-        above_array.add(top, spot.px("b"), lambda s=spot: s.centre("b")[1])
+    for spot in grid_spots[0]:
+        below.add("vss", spot.px("a"), lambda s=spot: s.centre("a")[1])
+
+    # Collect the string pins of the array, the lower row's strings entering from above
+    ends = links[1]
+    for row, (line, spots) in enumerate(zip(grid[1:-1], grid_spots[1:-1])):
+        for (key, link), spot in zip(line, spots):
+            if link is None:
+                continue
+            _, node_in, node_out = link
+            order = strings[row][key].index(link)
+            first, second = (node_in, node_out) if order % 2 == 0 else (node_out, node_in)
+            bottom, top = (second, first) if row == 0 else (first, second)
+            links[row].add(bottom, spot.px("a"), lambda s=spot: s.centre("a")[1])
+            links[row + 1].add(top, spot.px("b"), lambda s=spot: s.centre("b")[1])
+
+    # Take the supply in from the left and the branch sources down the right of the array
+    ends.add("vdd", supply_column, lambda: ends.y("vdd"))
+    for net, x in riser_x.items():
+        ends.add(net, x, lambda n=net: ends.y(n))
+        below.add(net, x, lambda n=net: ends.y(n))
 
     below.add("vdd", supply_column, lambda: band_spots[len(long_strings[0]) - 1].centre("b")[1])
     below.add("vdd", first_tap, lambda: rows[0][0].centre("b")[1])
@@ -368,13 +410,13 @@ def build(circuit=None):
     between.add(inst["XMCB"].nodes[0], vc_column, lambda: between.y(inst["XMCB"].nodes[0]))
 
     below_count = below.allocate()
-    above_count = above_array.allocate()
+    link_counts = [channel.allocate() for channel in links]
     between_count = between.allocate()
     source_counts = [channel.allocate() for channel in sources[1:]]
     drain_counts = [channel.allocate() for channel in drains]
     output_counts = [channel.allocate() for channel in outputs]
     print(f"channels: {below_count} tracks below, {between_count} beside the square, "
-          f"{above_count} over the array, {source_counts} under rows 1 to {count - 1}, "
+          f"{link_counts} between the array rows, {source_counts} under rows 1 to {count - 1}, "
           f"{drain_counts} over the unit rows, {output_counts} over the cascode rows")
 
     # Place the first row and the bias devices along y
@@ -392,12 +434,17 @@ def build(circuit=None):
     mcb.place(cell, rail_y - mcb.device.pins["b"].y)
     for spot in sinks:
         spot.place(cell, mirror_y)
+    link_bases = []
     array_y = below_base + PAD / 2 + CHANNEL_CLEARANCE - unit_resistor.pins["a"].box[1]
-    for spot in array_spots:
-        spot.place(cell, array_y)
+    for row, spots in enumerate(grid_spots):
+        for spot in spots:
+            spot.place(cell, array_y)
+        if row < len(links):
+            link_bases.append(snap(array_y + unit_resistor.pins["b"].box[3] + CHANNEL_CLEARANCE + PAD / 2))
+            far = link_bases[-1] + (link_counts[row] - 1) * TRACK
+            array_y = snap(far + PAD / 2 + CHANNEL_CLEARANCE - unit_resistor.pins["a"].box[1])
     bias = [m5, m6, mt, mcb] + sinks
     between_base = snap(max(spot.box(pin)[3] for spot in bias for pin in ("d", "g")) + CHANNEL_CLEARANCE + PAD / 2)
-    above_base = snap(array_y + unit_resistor.pins["b"].box[3] + CHANNEL_CLEARANCE + PAD / 2)
 
     # Place the rows upwards, each unit row with its drain channel, cascodes and output channel above it
     # A narrower cascode is placed with its diffusion top level with the others, to keep its
@@ -423,7 +470,9 @@ def build(circuit=None):
             source_bases.append(snap(far + (source_counts[row] - 1) * TRACK))
             y = source_bases[-1] + PAD / 2 + CHANNEL_CLEARANCE - unit_device.pins["s"].box[1]
 
-    # Draw the channels
+    # Draw the channels, the array's first since the risers below read its tracks
+    for channel, base in zip(links, link_bases):
+        channel.draw(cell, base)
     for channel, base in zip(sources, source_bases):
         channel.draw(cell, base)
     for channel, base in zip(drains, drain_bases):
@@ -431,8 +480,8 @@ def build(circuit=None):
     for channel, base in zip(outputs, output_bases):
         channel.draw(cell, base)
     between.draw(cell, between_base)
-    above_array.draw(cell, above_base)
-    top = snap(max(outputs[-1].far(), above_array.far(), between.far()) + PAD / 2 + CHANNEL_CLEARANCE + STUB)
+    array_top = grid_spots[-1][0].box("b")[3]
+    top = snap(max(outputs[-1].far(), array_top, between.far()) + PAD / 2 + CHANNEL_CLEARANCE + STUB)
 
     # Join the long resistor rows at their ends
     for row in range(len(band_spots) - 1):
@@ -448,12 +497,24 @@ def build(circuit=None):
     rect(cell, "met1", x1 - 0.01, y0, source_column + WIRE / 2, y1)
 
     # Short the dummy resistors end to end
-    for index, (key, link) in enumerate(array):
-        if link is None:
-            spot = array_spots[index]
-            x0, y0, x1, _ = spot.box("a")
-            _, _, _, y1 = spot.box("b")
+    for line, spots in zip(grid, grid_spots):
+        for (_, link), spot in zip(line, spots):
+            if link is None:
+                x0, y0, x1, _ = spot.box("a")
+                _, _, _, y1 = spot.box("b")
+                rect(cell, "met1", x0, y0, x1, y1)
+
+    # Join the end columns through the channels, and the top dummy row along its heads
+    # The bottom dummy row reaches vss through the channel below, and the rest of the dummies
+    # through these two columns.
+    for column in (0, width - 1):
+        for lower, upper in zip(grid_spots, grid_spots[1:]):
+            x0, y0, x1, _ = lower[column].box("b")
+            _, _, _, y1 = upper[column].box("a")
             rect(cell, "met1", x0, y0, x1, y1)
+    x0, y0, _, y1 = grid_spots[-1][0].box("b")
+    _, _, x1, _ = grid_spots[-1][-1].box("b")
+    rect(cell, "met1", x0, y0, x1, y1)
 
     # Tie the dummy transistors to vdd and strap the diodes
     for spots in rows:
@@ -563,7 +624,7 @@ def build(circuit=None):
 
     # Merge the implants of each resistor group
     merged = [
-        ("psdm", array_spots),
+        ("psdm", [spot for spots in grid_spots for spot in spots]),
         ("psdm", band_spots),
     ]
     for layer, group in merged:
