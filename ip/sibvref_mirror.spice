@@ -4,9 +4,9 @@
 
 * source degeneration, two parallel strings of twenty res_high_po units a branch (about 100 kOhm)
 * The 0.29 V drop cuts the units' current mismatch by about 3.3 (gm Rs near 2.3 at 2.9 uA, tt).
-* The strings' own mismatch is a large share of what is left. Two strings of twenty units hold four times
-* the area of one string of ten and halve it, to about 0.1% a branch. The unit is Rref's, so I Rs
-* stays Vref times 10/21 at every corner, because the branch current is Vref over Rref.
+* The strings' own mismatch is a large share of what is left, and two strings of twenty units,
+* four times the area of one string of ten, halve it to about 0.1% a branch. The unit is Rref's,
+* so I Rs stays Vref times 10/21 at every corner, because the branch current is Vref over Rref.
 XRS1A_1 vdd s1A_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS1A_2 s1A_1 s1A_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRS1A_3 s1A_2 s1A_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
