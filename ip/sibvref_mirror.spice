@@ -340,7 +340,8 @@ XRSD168 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * mirror units, one common-centroid array
 * 120 um2 a unit for the non-PTAT budget. L=8 rather than a wider L=4 unit holds gm/ID to 8
-* (2.9 uA, tt), which leaves M3 0.30% sigma against M1 and M2 where W=30 L=4 gave 0.34%.
+* (2.9 uA, tt), which took M3 against M1 and M2 to 0.30% sigma where W=30 L=4 gave 0.34%
+* (30 samples, schematic, single strings of degeneration).
 XM1 d1 vg s1 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2 d2 vg s2 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3 d3 vg s3 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -354,13 +355,12 @@ XMC1 va vc d1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XMC2 vb vc d2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC4 vtemp vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* vref cascode, 60% width
-* Below about 1.3 V the cascodes leave saturation. MC1 and MC2 then hold their drains 86 mV
-* above vref's (va against vref), so M1 and M2 lose current before M3 and the loop drove Vref
-* 6.5 mV high at 1.2 V (tt). The narrower MC3 raises d3 with them and cuts that to 2.6 mV on
-* the extracted core. It also leaves M3 less Vsd than M1 and M2 at every supply, and vc follows
-* vdd poorly at sf (MN3 has 0.12 V), so PSRR at 1 kHz at sf falls from 79 dB (W=10, schematic) to 54 dB
-* (extracted).
+* vref cascode, 45% width
+* Below about 1.3 V the cascodes leave saturation. MC1 and MC2 hold their drains about 86 mV
+* above vref's (va against vref), so M1 and M2 lose current before M3 and the loop drives Vref
+* high near 1.2 V. The narrower MC3 raises d3 with them: 7.2 mV above final on a 1 ms ramp at
+* W=6 and 5.2 mV at W=4.5 (tt, extracted). It also leaves M3 less Vsd than M1 and M2, which
+* tilts Vref, and PSRR at 1 kHz at sf falls to 50 dB (extracted; 48 dB at W=4).
 XMC3 vref vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * bias and sense sources, a third of a unit on three times the degeneration

@@ -23,7 +23,8 @@ XMPU1 det vss pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 XMPU2 pu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull-down on the mirror gate
-* W=1, L=0.5 sinks far more than the amplifier's 6 uA pull-up, so the start-up wins while it acts
+* W=1, L=0.5 outpulls the amplifier's second stage at full drive (tens of uA), holding vg at
+* 37 to 140 mV over the corners (review_pulldown, schematic), so the start-up wins while it acts
 XMPD vg det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sibvref_startup
