@@ -80,6 +80,8 @@ sweeps: setup layout
 	for corner in tt ss ff fs sf; do \
 	  $(SIM) review_pulldown --corner $$corner --schematic --out build/sweeps/pulldown_$$corner; \
 	done 2>&1 | tee build/sweeps/pulldown.log
+	$(SIM) review_startup_release --corner tt,ss,ff,fs,sf --at vdd=1.62,1.98 --at temp=-40,27,125 \
+	  --out build/sweeps/startup_release 2>&1 | tee build/sweeps/startup_release.log
 	for corner in tt ss ff fs sf; do \
 	  for bench in review_adc_vref review_adc_vtemp review_port_turn_on; do \
 	    $(SIM) $$bench --corner $$corner --schematic --out build/sweeps/$${bench#review_}_$$corner; \
@@ -90,7 +92,7 @@ sweeps: setup layout
 	done 2>&1 | tee build/sweeps/startup_mismatch.log
 	for corner in tt ss ff fs sf; do \
 	  $(SIM) review_slow_ramp --corner $$corner --schematic --out build/sweeps/slow_ramp_$$corner; \
-	  $(SIM) review_sag --corner $$corner --schematic --out build/sweeps/sag_$$corner; \
+	  $(SIM) review_sag --corner $$corner --out build/sweeps/sag_$$corner; \
 	done 2>&1 | tee build/sweeps/supply_events.log
 
 # Runs outside CI: each block's shortest bench at the crossings of the passives against the
@@ -102,6 +104,8 @@ crossings: setup layout
 	signoff sim benches/review/crossings.toml port --corner fs_low --at temp=-40,125 --out build/sweeps/port_fs_low 2>&1 | tee build/sweeps/port_fs_low.log
 	signoff sim benches/review/crossings.toml startup --corner tt_low,ss_low,ff,fs_low,sf --at vdd=1.98 --at temp=-40,27,125 \
 	  --out build/sweeps/current 2>&1 | tee build/sweeps/current.log
+	signoff sim benches/review/crossings.toml dc --corner tt,ss,ff,fs,sf,ss_low,ff_high,tt_low,fs_low --at vdd=1.62,1.98 \
+	  --at temp=-40,27,125 --samples 0 --out build/sweeps/dc_grid 2>&1 | tee build/sweeps/dc_grid.log
 
 # Runs outside CI: the trim bench on the extracted core over mismatch samples, each die listed
 # in doc/yield.rst (included by doc/design_review.rst)

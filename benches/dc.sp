@@ -8,6 +8,10 @@ Vdd vdd 0 {vdd}
 
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
 
+* Start the op with the start-up released. Where gmin and source stepping fail, the transient
+* fallback can otherwise stop while the start-up and the amplifier still pull against each other.
+.nodeset v(xdut.xopen.xstartup.det)=0
+
 .control
 op
 
@@ -25,5 +29,13 @@ let vtemp_mv = v(vtemp) * 1000
 echo "vref_error_pct = $&error_pct"
 echo "vref_mv = $&vref_mv"
 echo "vtemp_mv = $&vtemp_mv"
+
+* start-up pull-down on the mirror gate, which must be off once the loop runs
+let pulldown_na = @m.xdut.xopen.xstartup.xmpd.msky130_fd_pr__nfet_01v8[id] * 1e9
+let detector_v = v(xdut.xopen.xstartup.det)
+let sense_v = v(xdut.xopen.sense)
+echo "pulldown_na = $&pulldown_na"
+echo "detector_v = $&detector_v"
+echo "sense_v = $&sense_v"
 .endc
 .end

@@ -26,12 +26,17 @@ Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_o
 .control
 op
 wrdata operating_point.txt v(vref) v(xdut.xopen.va) v(xdut.xopen.vs)
+wrdata outputs_op.txt v(vtemp)
 
-tran 0.2u 300u uic
+* Limit the step to 10 ns. The start-up's detector can cycle near 7 MHz, and a longer step
+* integrates the cycle away.
+save v(vdd) v(vref) v(vtemp) v(xdut.xopen.va) v(xdut.xopen.vs) v(xdut.xopen.xstartup.det) i(vdd)
+tran 0.2u 300u 0 10n uic
 meas tran idd_avg avg i(vdd) from=250u to=300u
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 wrdata startup.txt v(vref)
 wrdata supply_event.txt v(vdd) v(vref) v(xdut.xopen.va) v(xdut.xopen.vs)
+wrdata outputs.txt v(vdd) v(vtemp) v(xdut.xopen.xstartup.det)
 .endc
 .end

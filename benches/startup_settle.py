@@ -10,10 +10,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from sibvref.measure import (
     MeasureError,
     excursion_above,
+    level_crossings,
     loop_regulates,
     read_columns,
     settle_time,
     valid_supply,
+    worst_relative_error,
 )
 
 # The supply's event ends where vdd enters this band of its last value for good. The band
@@ -23,6 +25,9 @@ SUPPLY_BAND = 1e-3
 # Datasheet bands: 1 LSB of 12 bits at 1.2 V, and 0.1 mV
 LSB_BAND = 0.29e-3
 FINE_BAND = 0.1e-3
+
+# vtemp is judged over the record's last 50 us, so that a cycle cannot pass on one lucky sample
+VTEMP_WINDOW = 50e-6
 
 
 def say(message):
@@ -47,11 +52,33 @@ def problems_of(operating_point, columns, starts_powered, tolerance):
     return found
 
 
+def judge_outputs(folder):
+    """vtemp's worst error at the end of the run, and the start-up detector's changes of state."""
+    _, point = read_columns(os.path.join(folder, "outputs_op.txt"), ["vtemp"])
+    times, columns = read_columns(os.path.join(folder, "outputs.txt"), ["vdd", "vtemp", "det"])
+    start = times[-1] - VTEMP_WINDOW
+    error = worst_relative_error(times, columns["vtemp"], point["vtemp"][0], start)
+
+    # The detector changes state where it crosses half the supply.
+    halves = [supply / 2 for supply in columns["vdd"]]
+    crossings = level_crossings(times, columns["det"], halves)
+    last = crossings[-1] if crossings else 0.0
+    say(f"the detector changed state {len(crossings)} times, last at {last * 1e6:.2f} us")
+    return {
+        "vtemp_error_pct": error * 100,
+        "vtemp_op_mv": point["vtemp"][0] * 1e3,
+        "detector_changes": float(len(crossings)),
+        "detector_last_us": last * 1e6,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--from-supply", action="store_true",
                         help="time settling from the end of the supply's event, not from the record's start")
     parser.add_argument("--ramp", action="store_true", help="also print the supply above which Vref is valid")
+    parser.add_argument("--outputs", action="store_true",
+                        help="also judge vtemp against its op and time the start-up detector's last change of state")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -84,6 +111,8 @@ def main():
         overshoot = excursion_above(vref, final)
         if args.ramp:
             supply_valid = supply[-1] if found else valid_supply(supply, vref, final, LSB_BAND)
+        if args.outputs:
+            outputs = judge_outputs(folder)
     except MeasureError as error:
         say(error)
         return 1
@@ -96,6 +125,9 @@ def main():
         print(f"valid_supply_v = {supply_valid:.4f}")
     print(f"vref_end_mv = {final * 1e3:.3f}")
     print(f"vref_op_mv = {operating_point['vref'] * 1e3:.3f}")
+    if args.outputs:
+        for name, value in outputs.items():
+            print(f"{name} = {value:.4g}")
     return 0
 
 

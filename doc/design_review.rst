@@ -369,6 +369,28 @@ These findings of the same reviews are left to later changes, each with its rule
    * - R33
      - The ADC reference buffer is a macro of its own, biased from sibvref's ibias port.
 
+Review of the start-up at the cold crossings
+--------------------------------------------
+
+R43 came from runs of the whole macro at -40 C with the high supply and with fs transistors, with
+the start-up bench's step cut to 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 35
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - R43
+     - high
+     - At 1.98 V and -40 C, or fs cold, the start-up released near operation, cycling at 7 MHz or
+       holding 52.7 uA on vg.
+     - Release 0.13 V lower: weaker pull-up, wider detector.
+     - startup and dc rows, ``signoff/cold.toml``.
+
 Crossings
 ---------
 

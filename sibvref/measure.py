@@ -178,6 +178,43 @@ def excursion_above(values, final):
     return max(0.0, max(values) - final)
 
 
+def level_crossings(times, values, levels):
+    """Times at which a record crosses a level that may move with time (half the supply, say).
+
+    Each crossing is interpolated between the two samples around it. A sample that sits exactly
+    on the level belongs to the side that it left."""
+    times, values = _check_series(times, values)
+    _, levels = _check_series(times, levels)
+    crossings = []
+    side = None
+    for index, (value, level) in enumerate(zip(values, levels)):
+        if value == level:
+            continue
+        above = value > level
+        if side is not None and above != side:
+            before = index - 1
+            while values[before] == levels[before]:
+                before -= 1
+            gap_before = values[before] - levels[before]
+            gap_after = value - level
+            share = gap_before / (gap_before - gap_after)
+            crossings.append(times[before] + share * (times[index] - times[before]))
+        side = above
+    return crossings
+
+
+def worst_relative_error(times, values, reference, start):
+    """Largest |value - reference| / |reference| of a record from time start to its end."""
+    times, values = _check_series(times, values)
+    values, reference = _check_record(values, reference)
+    if reference == 0:
+        raise MeasureError("a relative error needs a reference other than zero")
+    if not times[0] <= start <= times[-1]:
+        raise MeasureError(f"start {start} lies outside the record")
+    window = [value for time, value in zip(times, values) if time >= start]
+    return max(abs(value - reference) for value in window) / abs(reference)
+
+
 def valid_supply(supplies, values, final, tolerance):
     """Supply at the last sample whose value lies outside tolerance of final.
 

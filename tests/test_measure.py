@@ -12,6 +12,7 @@ from sibvref.measure import (
     box_tc_ppm,
     excursion_above,
     gain_db_at,
+    level_crossings,
     loop_regulates,
     marked_span,
     phase_margin,
@@ -22,6 +23,7 @@ from sibvref.measure import (
     tian_loop_gain,
     two_point_error_c,
     valid_supply,
+    worst_relative_error,
 )
 
 
@@ -190,6 +192,80 @@ def test_startup_time_fails_on_a_garbled_record():
         startup_time([0, 1e-6], [0.6, float("nan")])
     with pytest.raises(MeasureError):
         startup_time(None, [0.6, 0.6])
+
+
+# detector state changes
+def test_level_crossings_of_a_sine_against_a_fixed_level():
+    times = [k * 1e-8 for k in range(1001)]
+    values = [0.8 + 0.7 * math.sin(2 * math.pi * 1e6 * t) for t in times]
+    crossings = level_crossings(times, values, [0.8] * len(times))
+    # the sine starts on the level, so it crosses at 0.5, 1.0, ... 9.5 us and not at its start
+    assert len(crossings) == 19
+    assert crossings[0] == pytest.approx(0.5e-6, abs=1e-9)
+    assert crossings[-1] == pytest.approx(9.5e-6, abs=1e-9)
+
+
+def test_level_crossings_follow_a_moving_level():
+    times = [0.0, 1.0, 2.0, 3.0]
+    # a steady node crosses half of a rising supply once
+    crossings = level_crossings(times, [0.6, 0.6, 0.6, 0.6], [0.0, 0.4, 0.8, 0.9])
+    assert crossings == [pytest.approx(1.5)]
+
+
+def test_level_crossings_of_each_edge_in_both_directions():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    rising = level_crossings(times, [0.0, 0.0, 1.0, 1.0, 1.0], [0.25] * 5)
+    falling = level_crossings(times, [1.0, 1.0, 0.0, 0.0, 0.0], [0.25] * 5)
+    assert rising == [pytest.approx(1.25)]
+    assert falling == [pytest.approx(1.75)]
+
+
+def test_level_crossings_through_a_sample_on_the_level():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert level_crossings(times, [0.0, 0.5, 1.0, 1.0], [0.5] * 4) == [pytest.approx(1.0)]
+    assert level_crossings(times, [0.0, 0.5, 0.0, 0.0], [0.5] * 4) == []
+
+
+def test_level_crossings_of_a_quiet_record():
+    assert level_crossings([0.0, 1.0, 2.0], [0.1, 0.2, 0.1], [0.9] * 3) == []
+
+
+@pytest.mark.parametrize("times, values, levels", [
+    (None, [0.0, 1.0], [0.5, 0.5]),
+    ([0.0, 1.0], [0.0, 1.0], None),
+    ([0.0, 1.0], [0.0, 1.0], [0.5]),
+    ([0.0, 1.0], [0.0, float("nan")], [0.5, 0.5]),
+    ([1.0, 0.0], [0.0, 1.0], [0.5, 0.5]),
+])
+def test_level_crossings_refuse_bad_input(times, values, levels):
+    with pytest.raises(MeasureError):
+        level_crossings(times, values, levels)
+
+
+def test_worst_relative_error_reads_only_the_window():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.5, 0.84, 0.80, 0.81]
+    # 0.84 against 0.82 is 2.44% high; the 0 and 0.5 before the window do not count
+    assert worst_relative_error(times, values, 0.82, 2.0) == pytest.approx(0.02 / 0.82)
+    assert worst_relative_error(times, values, 0.82, 3.0) == pytest.approx(0.02 / 0.82)
+
+
+def test_worst_relative_error_takes_the_larger_side_in_either_order():
+    times = [0.0, 1.0, 2.0]
+    assert worst_relative_error(times, [0.79, 0.83, 0.82], 0.82, 0.0) == pytest.approx(0.03 / 0.82)
+    assert worst_relative_error(times, [0.85, 0.81, 0.82], 0.82, 0.0) == pytest.approx(0.03 / 0.82)
+
+
+@pytest.mark.parametrize("values, reference, start", [
+    ([0.8, float("nan")], 0.82, 0.0),
+    ([0.8, 0.8], 0.0, 0.0),
+    ([0.8, 0.8], None, 0.0),
+    ([0.8, 0.8], 0.82, 5.0),
+    (None, 0.82, 0.0),
+])
+def test_worst_relative_error_refuses_bad_input(values, reference, start):
+    with pytest.raises(MeasureError):
+        worst_relative_error([0.0, 1.0], values, reference, start)
 
 
 # marked window

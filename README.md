@@ -3,7 +3,7 @@
 sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. It gives the ADC a
 0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
 a test port through which the production tester reads the diode, amplifier and output nodes one at
-a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws about 26 uA with the
+a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws 25.6 uA with the
 port off (startup bench at tt, extracted core). A small synthesisable controller, sibvref_tac, opens the test port when the tester sends
 its key. The core (diodes, resistors, mirror and amplifier) is drawn, and every transistor row below
 runs on its extracted netlist. The user guide is the datasheet, `doc/datasheet.md`.
@@ -65,11 +65,13 @@ temperature in its name is run at each corner's process and supply at that tempe
 | Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 90 | 114 | 97 | port | extracted |
 | Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
 | Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
-| Supply current, port off (uA) | at most 30 | 26.0 | | | | | startup | extracted |
+| Supply current, port off (uA) | at most 30 | 25.6 | | | | | startup | extracted |
 | Reference loop phase margin (deg) | at least 45 | 64.7 | 72.1 | 56.7 | 64.5 | 62.7 | loop | extracted |
 | Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 73.1 | | | | loop | extracted |
 | Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 85.0 | 81.6 | 87.0 | 80.0 | buffer | extracted |
-| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 51.0 | 57.9 | 44.1 | 65.5 | 40.4 | startup | extracted |
+| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 85.6 | 79.1 | 95.5 | 132.6 | 55.6 | startup | extracted |
+| vtemp against its op over the start-up run's last 50 us (%) | at most 1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | startup | extracted |
+| Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |
 | Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
 | Vref above its final value during a 1 ms ramp (mV) | at most 6 | 2.58 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
 | Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 35.6 | 43.8 | 19.6 | 35.3 | 28.0 | startup_dip | extracted |
@@ -95,7 +97,11 @@ controller through ngspice's d_cosim on the transistor macro, and from the kit's
 (`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
 start-up detector's pull-up on the wrong net (the start-up from a 1 ms ramp then fails at every
 corner), an inverted trim3 in the tap decoder (the macro then sits 16.7 mV from the model) and the
-controller's key compared on 15 bits. The one open item is listed in `signoff/pending`: 2.3% of
+controller's key compared on 15 bits. `signoff run signoff/cold.toml` runs the startup and dc
+benches at four cold crossings (fs at 1.62 V, and ss, tt and fs at 1.98 V, all at -40 C). There
+Vref is within 1% of its operating point 58.7 to 91.3 us after a 10 us ramp starts, vtemp ends
+within 0.001% of its own, and the start-up's pull-down carries less than 0.001 nA once the loop
+runs. The one open item is listed in `signoff/pending`: 2.3% of
 parts lie outside the trim reach in the production screen.
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, characteristics with plots, the trim
@@ -133,7 +139,7 @@ Other targets:
 | `make sweeps` | the design-review runs that stay outside CI, results in `doc/design_review.rst` |
 | `make screen` | the production trim-and-screen through the model, 2000 parts at tt, into `build/screen/` |
 | `make plots` | the datasheet's plots from the last sign-off run and screen, into `doc/plots/` |
-| `make crossings` | each block's shortest bench at ss with the passives low and at ff with the passives high, from `benches/review/crossings.toml` |
+| `make crossings` | each block's shortest bench at ss with the passives low and at ff with the passives high, the supply current at the passives-low crossings, and the dc bench over every process, passives corner, supply and temperature, from `benches/review/crossings.toml` |
 
 `python3 layout/sibvref_core.py --picture` also writes `doc/layout.png`.
 
@@ -196,5 +202,5 @@ screen's yields.
 | `flow/` | the controller's OpenROAD flow settings, constraints and the script that runs and times it |
 | `tests/` | pytest tests of that code and of the kit's resistor noise; `cases/` holds recorded operating points, `faults/` the planted faults |
 | `tools/` | gm/ID tables and their lookup |
-| `signoff/` | the sign-off configurations (the macro, and the drawn core), the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the macro, the drawn core, and the macro at the cold crossings), the copy of the locked limits, and the pending list |
 | `doc/` | the datasheet and its plots (`make_plots.py`), the design review table, the design notes and the layout picture |

@@ -1,7 +1,7 @@
 # sibvref datasheet
 
 sibvref is a 0.600 V bandgap reference for the ADC of a SKY130 microcontroller. It runs from the
-logic supply (1.62 to 1.98 V) over -40 to 125 C and draws 26 uA (startup bench at tt). Besides Vref it gives the ADC a
+logic supply (1.62 to 1.98 V) over -40 to 125 C and draws 25.6 uA (startup bench at tt). Besides Vref it gives the ADC a
 temperature voltage (the VBE of a unit pnp) and has a test port, through which the production
 tester reads the diode, amplifier and output nodes one at a time. The test port is opened by a
 small controller, sibvref_tac, which sits in the microcontroller's logic and takes a serial unlock
@@ -84,11 +84,13 @@ signoff/sibvref.toml`.
 | Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 90 | 114 | 97 | port | extracted |
 | Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
 | Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
-| Supply current, port off (uA) | at most 30 | 26.0 | | | | | startup | extracted |
+| Supply current, port off (uA) | at most 30 | 25.6 | | | | | startup | extracted |
 | Reference loop phase margin (deg) | at least 45 | 64.7 | 72.1 | 56.7 | 64.5 | 62.7 | loop | extracted |
 | Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 73.1 | | | | loop | extracted |
 | Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 85.0 | 81.6 | 87.0 | 80.0 | buffer | extracted |
-| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 51.0 | 57.9 | 44.1 | 65.5 | 40.4 | startup | extracted |
+| Start-up from a 10 us ramp, within 1% (us) | at most 200 | 85.6 | 79.1 | 95.5 | 132.6 | 55.6 | startup | extracted |
+| vtemp against its op over the start-up run's last 50 us (%) | at most 1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | startup | extracted |
+| Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |
 | Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
 | Vref above its final value during a 1 ms ramp (mV) | at most 6 | 2.58 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
 | Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 35.6 | 43.8 | 19.6 | 35.3 | 28.0 | startup_dip | extracted |
@@ -119,7 +121,10 @@ or at 1.62 V, so these two corners stand in for the macro's range.
 ## Operation
 
 Vref starts without help. A start-up circuit pulls the mirror gate low until the branch current
-passes about three quarters of nominal. Vref has a source impedance of about 210 kOhm and 40 pF of
+passes 60 to 74% of nominal at 27 C (68 to 82% at -40 C and 49 to 64% at 125 C, where the diodes
+conduct at a lower current), and it is off once the loop runs. Its pull-down then carries less
+than 0.1 nA at every process, passives corner, supply and temperature (review_startup_release
+and the dc bench in `make sweeps` and `make crossings`). Vref has a source impedance of about 210 kOhm and 40 pF of
 its own, so its output pole sits near 18 kHz (41 pF with the load, measured by the model bench)
 and filters the loop's noise. You must not load vref with a resistive path to ground. 1 nA drawn
 from vref moves it by 0.2 mV.
@@ -132,13 +137,20 @@ fitted line is at most 2.3 C at every corner (trim bench).
 ### Power-up and brown-out
 
 After a 10 us supply ramp, Vref is within 1%, 0.29 mV (1 LSB of 12 bits at 1.2 V) and 0.1 mV of
-its final value at these times (startup bench, extracted core):
+its final value at these times (startup bench, extracted core, 10 ns steps). The last two columns
+are the slowest of the cold crossings in `signoff/cold.toml`, fs at 1.62 V and -40 C with the
+passives high, and ss at 1.98 V and -40 C with the passives high.
 
-| Settled within | tt | ss | ff | fs | sf |
-|---|---|---|---|---|---|
-| 1% (us) | 51.0 | 57.9 | 44.1 | 65.5 | 40.4 |
-| 0.29 mV (us) | 77.2 | 89.7 | 65.7 | 100.7 | 59.8 |
-| 0.1 mV (us) | 86.4 | 100.9 | 73.3 | 113.1 | 66.6 |
+| Settled within | tt | ss | ff | fs | sf | fs, 1.62 V, -40 C | ss, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| 1% (us) | 85.6 | 79.1 | 95.5 | 132.6 | 55.6 | 91.3 | 78.2 |
+| 0.29 mV (us) | 111.9 | 111.0 | 117.0 | 167.8 | 75.1 | 123.6 | 110.1 |
+| 0.1 mV (us) | 121.1 | 122.2 | 124.6 | 180.1 | 81.9 | 135.0 | 121.3 |
+
+Until the amplifier's bias has settled, 20 to 60 us after the ramp starts, the start-up and the
+amplifier pull the mirror gate against each other and the start-up's detector toggles at about 3
+MHz. It stops for good by 59 us at the five corners and the cold crossings (startup bench), and
+vtemp is then within 0.001% of its operating point.
 
 On a slow supply ramp Vref follows the supply below about 1.3 V and then approaches its final
 value. It is within 0.29 mV of its final value above the supply in the table, and it never rises
@@ -150,11 +162,13 @@ for a brown-out comparator.
 | 1 ms ramp (V) | 1.33 | 1.51 | 1.51 | 1.47 | 1.57 | startup_ramp, extracted |
 | 10 ms ramp (V) | 1.26 | 1.47 | 1.46 | 1.42 | 1.56 | review_slow_ramp, schematic |
 
-A dip of the supply to 0.5 V or 1.0 V for 10 us is followed by Vref within 1% in at most 44 us
-after the supply returns (startup_dip, extracted). After the 0.5 V dip at ff, Vref first runs up
-to 92 mV above its final value while the loop recovers. At the other corners and dips the
-overshoot is below 1.5 mV. A 100 us sag to 1.3 V overshoots by 12 mV at ss and by less than
-0.6 mV elsewhere (review_sag, schematic).
+A dip of the supply to 0.5 V or 1.0 V for 10 us is followed by Vref within 1% in at most 49 us
+and within 0.29 mV in at most 81 us after the supply returns (startup_dip, extracted). After the
+0.5 V dip Vref first runs up to 197 mV above its final value at ff and 19 mV at fs while the loop
+recovers. At the other corners and dips the overshoot is below 0.5 mV. A 100 us sag to 1.3 V with
+1 us edges is followed by Vref within 1% in at most 35 us and within 0.29 mV in at most 67 us
+after the supply returns, with at most 2.2 mV of overshoot (review_sag, extracted, 10 ns steps).
+At sf the start-up's detector toggles while the supply sits at 1.3 V, and stops as it returns.
 
 ### Supply rejection
 

@@ -437,6 +437,58 @@ degrees below the schematic: the pair well's 1.37 pF on the tail costs about 2.5
 gate-to-drain fringe and the load nodes most of the rest of the amplifier's 4 degrees, and the
 other leaves about 4 degrees more.
 
+## Start-up detector at the cold crossings (startup_cold, startup_pulldown_off)
+
+The detector's pull-up, two pfet_01v8 of W = 0.42, L = 8 in series with their gates on vss,
+carried 0.36 to 1.18 uA over process, supply and temperature, where its comment said 20 nA. MS
+(W = 1, L = 1) had to sink it, so it released vg at 0.51 to 0.75 V of sense, while the sense
+voltage in operation is 0.74 to 0.76 V at every corner. At fs, 1.98 V, -40 C the pull-up won at
+DC: det sat at 1.148 V and the pull-down took 52.7 uA from vg with the loop check still passed
+(dc bench, signoff/cold.toml, extracted core). At -40 C with 1.98 V (tt, ss) and at fs, 1.62 V,
+-40 C, the loop through MS, det, the pull-down, vg and the sense copy ran in a limit cycle near
+7 MHz. The startup bench's 0.2 us step had integrated the cycle away. With a 10 ns step the
+startup runs at those four crossings had not finished after 30 minutes, since the cycle holds
+the step near a nanosecond. No sign-off corner put -40 C with 1.98 V.
+
+Fix: MS is W = 4 and the pull-up is eight of the same devices in series. The pull-up carries 87
+to 291 nA (170 nA at tt), and the release falls to 0.36 to 0.61 V of sense (review_startup_release
+at the five corners' processes, 1.62 and 1.98 V, -40, 27 and 125 C). The operating sense voltage
+is 0.739 to 0.756 V over the same supplies and temperatures at the nine process and passives
+pairs of benches/review/crossings.toml, so the release is at least 0.13 V below it, at 68 to 82%
+of the branch current at -40 C and 49 to 64% at 125 C. There the pull-down carries at most
+0.034 nA and det sits below 3 mV (dc bench, extracted core, `make crossings`). The supply current at tt falls from 26.07
+to 25.55 uA. The startup bench now limits its step to 10 ns and prints vtemp's error over the
+run's last 50 us and the detector's last change of state, the dc bench prints the pull-down's
+current, and signoff/cold.toml holds the four crossings. A pull-up of one W = 0.42, L = 1 device
+in a scratch copy leaves the dc rows met at the five corners (2.2 nA at ff) and takes 29 to 46 uA
+at the cold crossings with Vref 1.6 to 4.4% high and the loop check passed, and a W = 4, L = 0.5
+pull-up fails the pull-down row at every corner.
+
+Tried and not kept, all at fs, 1.62 V, -40 C and tt on the extracted core with a 10 ns step:
+- Hysteresis, a second detector of three or eight times MS's width enabled by the inverted det.
+  The detector still changed state every 0.5 to 0.8 us while the loop came up, and the start-up
+  was slower (at fs, -40 C with eight times, Vref had not settled by 80 us).
+- 0.3 or 1 pF on det. With 1 pF det sat in its linear region against the amplifier until 75 us
+  and the pull-down stayed partly on, and with 0.3 pF a slow cycle still ran at 100 us.
+- MS W = 2. Start-up within 10% of W = 4 (80.6 against 85.6 us at tt), with 0.1 V instead of
+  0.13 V of margin at fs, 1.98 V, -40 C.
+
+What stays: for the first 20 to 60 us after the ramp the amplifier's folding bias vnb charges its
+80 pF of gate, and until it does the amplifier pulls vg up against the start-up. The detector then
+toggles at about 3 MHz, 80 to 382 times, and stops for good 21 to 59 us after the ramp starts at
+the five corners and the four crossings. The earlier detector did the same at tt (394 changes,
+the last at 47 us). The start-up takes longer than with the earlier detector, 85.6 against 69.0
+us to 1% at tt, because the current is released lower and vnb charges more slowly.
+
+review_sag now runs on the extracted core with 1 us edges and a 10 ns step, and prints the
+detector's changes. After a 100 us sag to 1.3 V Vref is within 1% in at most 34.6 us (ss) after
+the supply returns. At sf the detector toggles through the sag while the supply sits at 1.3 V and
+stops as it returns.
+
+The lower release also moved the dc bench's op at ss, sample 1, onto the transient fallback,
+which stopped in that fight (vs - va 47 mV). The dc bench now sets det to 0 V as a nodeset, and
+all 30 samples at ss regulate.
+
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
