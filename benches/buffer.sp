@@ -33,8 +33,9 @@ let voltage_return = -v(tp_out)/v(tp_fb)
 alter Vprobe acmag=0
 alter Iprobe acmag=1
 ac dec 40 10 100meg
+* load_current flows from the driving side into the load, and the rest returns into the driver
 let load_current = -i(vprobe)
-let current_return = -(1 - load_current)/load_current
+let current_return = (1 - load_current)/load_current
 
 * write both returns for the phase-margin script
 let vr_re = real(ac1.voltage_return)

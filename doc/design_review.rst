@@ -230,12 +230,13 @@ results are recorded in the last column.
      - The mirror keeps its 40 um2 units, and the degeneration lowers the loop's gain at every
        current.
      - Outside CI, ``review_loop_current``: a DC source in series with the amplifier's vs input
-       moves the closed loop to other branch currents. With the folded amplifier (R20) the phase
-       margin is 80.5 to 86.6 degrees at ss from 1.0 to 1.76 times the nominal current, 62.1 to
-       63.6 degrees at ff and 69.2 to 78.0 degrees at fs from 0.85 to 2.15 times. At ss the loop
-       stops regulating near 1.9 times, where Vref would pass 1 V. Below about 0.85 times the
-       start-up pulls vg and the loop does not regulate, so half the nominal current is a state of
-       the start-up, which the 30-sample start-up runs at ss, fs and sf cover (R1). Outside CI,
+       moves the closed loop to other branch currents. On the extracted core with the probe
+       arithmetic of R44 the phase margin is 74.4 to 90.9 degrees at ss from 0.85 to 1.64 times
+       the nominal current, 51.9 to 71.3 degrees at ff from 0.69 to 1.94 times and 68.3 to 97.5
+       degrees at fs from 0.69 to 1.67 times. At ss the loop stops regulating near 1.9 times,
+       where Vref would pass 1 V, and at 0.69 times the start-up still pulls vg, so the loop gain
+       stays below unity. Below the start-up's release the current is a state of the start-up,
+       which the 30-sample start-up runs cover (R1). Outside CI,
        ``review_pulldown``: with the amplifier driven to its full pull-up on vg (29 to 67 uA from
        the second-stage PMOS), the start-up's pull-down still holds vg at 47 to 176 mV at the five
        corners, so the mirror is fully on.
@@ -390,6 +391,25 @@ the start-up bench's step cut to 10 ns.
        holding 52.7 uA on vg.
      - Release 0.13 V lower: weaker pull-up, wider detector.
      - startup and dc rows, ``signoff/cold.toml``.
+
+Review of the loop benches
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 35
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - R44
+     - high
+     - The loop decks negated Tian's current return: 80.3 degrees for 70.9 at ff, 154 for a known
+       12.6.
+     - Sign corrected. Earlier margins in this file used the negated return.
+     - ``tests/test_loop_decks.py`` on a known loop.
 
 Crossings
 ---------

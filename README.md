@@ -66,9 +66,9 @@ temperature in its name is run at each corner's process and supply at that tempe
 | Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
 | Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
 | Supply current, port off (uA) | at most 30 | 25.6 | | | | | startup | extracted |
-| Reference loop phase margin (deg) | at least 45 | 64.7 | 72.1 | 56.7 | 64.5 | 62.7 | loop | extracted |
-| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 73.1 | | | | loop | extracted |
-| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 85.0 | 81.6 | 87.0 | 80.0 | buffer | extracted |
+| Reference loop phase margin, broken at the mirror gate (deg) | at least 45 | 80.9 | 90.4 | 70.9 | 81.7 | 77.5 | loop | extracted |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 91.9 | | | | loop | extracted |
+| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 82.3 | 82.7 | 77.7 | 83.5 | 77.5 | buffer | extracted |
 | Start-up from a 10 us ramp, within 1% (us) | at most 200 | 85.6 | 79.1 | 95.5 | 132.6 | 55.6 | startup | extracted |
 | vtemp against its op over the start-up run's last 50 us (%) | at most 1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | startup | extracted |
 | Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |

@@ -85,9 +85,9 @@ signoff/sibvref.toml`.
 | Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
 | Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
 | Supply current, port off (uA) | at most 30 | 25.6 | | | | | startup | extracted |
-| Reference loop phase margin (deg) | at least 45 | 64.7 | 72.1 | 56.7 | 64.5 | 62.7 | loop | extracted |
-| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 73.1 | | | | loop | extracted |
-| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 85.2 | 85.0 | 81.6 | 87.0 | 80.0 | buffer | extracted |
+| Reference loop phase margin, broken at the mirror gate (deg) | at least 45 | 80.9 | 90.4 | 70.9 | 81.7 | 77.5 | loop | extracted |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 91.9 | | | | loop | extracted |
+| Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 82.3 | 82.7 | 77.7 | 83.5 | 77.5 | buffer | extracted |
 | Start-up from a 10 us ramp, within 1% (us) | at most 200 | 85.6 | 79.1 | 95.5 | 132.6 | 55.6 | startup | extracted |
 | vtemp against its op over the start-up run's last 50 us (%) | at most 1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | startup | extracted |
 | Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |
@@ -100,6 +100,12 @@ signoff/sibvref.toml`.
 | tp_out after a wrong key (mV) | at most 1 | 0.001 | | | | | system | extracted, RTL |
 | Model against the macro, -40 to 125 C (uV) | at most 1500 | 114 | | | | | model | model, extracted |
 | TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 65 | | | | | model | model |
+
+The reference loop's margin is read with the loop broken at the mirror gate, between the
+amplifier's output and the gates of the mirror units, by Tian's method: a voltage and a current are
+injected there in turn and combined. The amplifier's bias loop through vt stays closed. The
+test-port buffer's loop is broken at its inverting input, with the buffer driving 100 kOhm and
+10 pF on tp_out.
 
 The controller passes its Icarus testbench with no failure and no unknown output after reset. Routed
 on sky130hd at 50 MHz with a 5% derate, its worst setup slack is 13.0 ns and its worst hold slack

@@ -489,6 +489,20 @@ The lower release also moved the dc bench's op at ss, sample 1, onto the transie
 which stopped in that fight (vs - va 47 mV). The dc bench now sets det to 0 V as a nodeset, and
 all 30 samples at ss regulate.
 
+## Sign of the current return in the loop decks (phase_margin, buffer_phase_margin)
+
+benches/loop.sp, benches/buffer.sp and review_loop_current took the current return as
+-(1 - i) / i, with i the probe current from the driving side into the load. With the current
+injected on the driving side, the return is (1 - i) / i. The extra sign leaves T right only where
+the load side's impedance is far below the driving side's, and tian_loop_gain's own tests, which
+fed it the returns directly, could not see it. On a loop of known gain with comparable impedances
+(1 mS into 100 kOhm and 1 pF, inverted, through 10 kOhm into 50 kOhm and 10 pF, exact margin
+12.6 degrees) the decks' arithmetic gave 154 degrees. tests/test_loop_decks.py now runs each
+deck's own probe lines and arithmetic on that loop in ngspice and holds T to 1e-6 at every point.
+With the sign corrected the reference loop has 70.9 degrees at ff and 80.9 at tt, where the decks
+had read 80.3 and 89.8, and the buffer 77.5 degrees at worst (sf), where they had read 79.4.
+Every margin in this file above this entry was read with the negated return.
+
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
