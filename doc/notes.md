@@ -485,6 +485,11 @@ detector's changes. After a 100 us sag to 1.3 V Vref is within 1% in at most 34.
 the supply returns. At sf the detector toggles through the sag while the supply sits at 1.3 V and
 stops as it returns.
 
+Over 30 mismatch samples at ss on the extracted core (startup bench, 10 ns step) every sample
+starts and regulates. Vref is within 1% in 74.3 to 85.8 us, vtemp ends within 0.0003% of its op,
+and the detector stops toggling 39.8 to 50.5 us after the ramp starts. The same run at fs and sf
+was not made again with this detector.
+
 The lower release also moved the dc bench's op at ss, sample 1, onto the transient fallback,
 which stopped in that fight (vs - va 47 mV). The dc bench now sets det to 0 V as a nodeset, and
 all 30 samples at ss regulate.
