@@ -8,6 +8,9 @@ Vdd vdd 0 {vdd}
 
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out vg vg tp_fb sibvref_open
 
+* start the op with the start-up released, as benches/released.inc does
+.nodeset v(xdut.xstartup.det)=0
+
 * Tian probe: series voltage from the buffer output to its inverting input, current into the output
 Vprobe tp_fb tp_out dc 0 ac 0
 Iprobe 0 tp_out dc 0 ac 0

@@ -6,6 +6,10 @@ Vdd vdd 0 {vdd}
 * core with the tap of code 7 sensed directly, its start-up and the output capacitor
 Xcore vdd 0 va t7 ve2 vref vtemp vg vg vt sense t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sibvref_core
 Xstartup vdd 0 sense vg sibvref_startup
+
+* start the op with the start-up released, as benches/released.inc does
+.nodeset v(xstartup.det)=0
+
 XCOUT1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCOUT2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCOUT3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70

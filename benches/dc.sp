@@ -7,10 +7,7 @@ Vdd vdd 0 {vdd}
 .include $ROOT/benches/port_static.inc
 
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
-
-* Start the op with the start-up released. Where gmin and source stepping fail, the transient
-* fallback can otherwise stop while the start-up and the amplifier still pull against each other.
-.nodeset v(xdut.xopen.xstartup.det)=0
+.include $ROOT/benches/released.inc
 
 .control
 op
@@ -29,6 +26,10 @@ let vtemp_mv = v(vtemp) * 1000
 echo "vref_error_pct = $&error_pct"
 echo "vref_mv = $&vref_mv"
 echo "vtemp_mv = $&vtemp_mv"
+
+* supply current, port off
+let idd_ua = -i(Vdd) * 1e6
+echo "idd_ua = $&idd_ua"
 
 * start-up pull-down on the mirror gate, which must be off once the loop runs
 let pulldown_na = @m.xdut.xopen.xstartup.xmpd.msky130_fd_pr__nfet_01v8[id] * 1e9

@@ -4,6 +4,7 @@ sibvref test port: Vref shift and channel tracking
 .param trim_code=7
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/macro.inc
+.include $ROOT/benches/released.inc
 
 * port pins from the 1.8 V domain with 2 ns edges through 1 kOhm
 * channel 3 at 79 us, port on at 80 us, then channels 0, 1, 2, 4 and 5, port off at 440 us

@@ -8,6 +8,7 @@ Vdd supply 0 dc {vdd} pwl(0 0 1m {vdd})
 Rsupply supply vdd 10
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/port_static.inc
+.include $ROOT/benches/released.inc
 
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
 

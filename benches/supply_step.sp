@@ -6,10 +6,11 @@ sibvref supply step of 100 mV with 1 us edges, port off
 * step toward the middle of the supply range, so that every corner stays inside 1.62 to 1.98 V
 * after the step, plus the 100 mV
 .param step = {vdd > 1.9 ? -0.1 : 0.1}
-Vdd supply 0 pwl(0 {vdd} 20u {vdd} 21u {vdd+step} 120u {vdd+step} 121u {vdd} 220u {vdd})
+Vdd supply 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 21u {vdd+step} 120u {vdd+step} 121u {vdd} 220u {vdd})
 Rsupply supply vdd 10
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/port_static.inc
+.include $ROOT/benches/released.inc
 
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
 

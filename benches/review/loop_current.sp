@@ -12,6 +12,10 @@ Vdd vdd 0 {vdd}
 Xcore vdd 0 va vs_amp ve2 vref vtemp vgo vg vt sense t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sibvref_core
 Xtrim vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 trim0 trim1 trim2 trim3 vs sibvref_trim
 Xstartup vdd 0 sense vg sibvref_startup
+
+* start the op with the start-up released, as benches/released.inc does
+.nodeset v(xstartup.det)=0
+
 Vos vs_amp vs dc {vos}
 XCOUT1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCOUT2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70

@@ -6,6 +6,7 @@ sibvref saturation margins of the analog devices
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/port_static.inc
+.include $ROOT/benches/released.inc
 
 Xdut vdd 0 vref vtemp trim0 trim1 trim2 trim3 tp_en tp_sel0 tp_sel1 tp_sel2 tp_out sibvref
 
