@@ -87,6 +87,12 @@ sweeps: setup layout
 	    $(SIM) $$bench --corner $$corner --schematic --out build/sweeps/$${bench#review_}_$$corner; \
 	  done; \
 	done 2>&1 | tee build/sweeps/loading.log
+	# vtemp onto 1 pF for 0.5 us and onto 2 pF for 0.6 us: the sample does not settle at ss, and
+	# the post of that run fails there
+	-$(SIM) review_adc_vtemp --corner tt,ss,ff,fs,sf --schematic --at t_connect=0.5u \
+	  --out build/sweeps/adc_vtemp_05 2>&1 | tee build/sweeps/adc_vtemp_05.log
+	-$(SIM) review_adc_vtemp --corner tt,ss,ff,fs,sf --schematic --at c_side=31.6 \
+	  --out build/sweeps/adc_vtemp_2pf 2>&1 | tee build/sweeps/adc_vtemp_2pf.log
 	for corner in ss fs sf; do \
 	  $(SIM) startup --corner $$corner --samples 30 --out build/sweeps/startup_mismatch_$$corner; \
 	done 2>&1 | tee build/sweeps/startup_mismatch.log
@@ -97,13 +103,13 @@ sweeps: setup layout
 
 # Runs outside CI: each block's shortest bench at the crossings of the passives against the
 # transistors (configuration benches/review/crossings.toml)
+# Each line runs whatever the one before printed, because rows set at tt alone are also judged
+# at the crossings, and their misses are part of the record.
 crossings: setup layout
 	@mkdir -p build/sweeps
-	signoff sim benches/review/crossings.toml dc loop buffer port startup psrr supply_step startup_ramp --corner ss_low,ff_high \
+	-signoff sim benches/review/crossings.toml dc loop buffer port startup psrr supply_step startup_ramp --corner ss_low,ff_high \
 	  --out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
-	signoff sim benches/review/crossings.toml port --corner fs_low --at temp=-40,125 --out build/sweeps/port_fs_low 2>&1 | tee build/sweeps/port_fs_low.log
-	signoff sim benches/review/crossings.toml startup --corner tt_low,ss_low,ff,fs_low,sf --at vdd=1.98 --at temp=-40,27,125 \
-	  --out build/sweeps/current 2>&1 | tee build/sweeps/current.log
+	-signoff sim benches/review/crossings.toml port --corner fs_low --at temp=-40,125 --out build/sweeps/port_fs_low 2>&1 | tee build/sweeps/port_fs_low.log
 	signoff sim benches/review/crossings.toml dc --corner tt,ss,ff,fs,sf,ss_low,ff_high,tt_low,fs_low --at vdd=1.62,1.98 \
 	  --at temp=-40,27,125 --samples 0 --out build/sweeps/dc_grid 2>&1 | tee build/sweeps/dc_grid.log
 

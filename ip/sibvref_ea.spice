@@ -67,9 +67,9 @@ XMBC vcn vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.5
 XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * Miller capacitor and zero resistor
-* 7.2 pF holds the unity gain at 0.07 to 0.28 MHz, below the input pole, and gives 80 to 98
-* degrees of phase margin on the extracted core. With 4.6 pF the drawn core's wiring took the
-* rejection valley near 400 kHz to 38 dB at sf.
+* 7.2 pF holds the unity gain at 0.07 to 0.23 MHz, below the input pole, and gives 71 to 95
+* degrees of phase margin on the extracted core (loop bench, five corners and trim ends). With
+* 4.6 pF the drawn core's wiring took the rejection valley near 400 kHz to 38 dB at sf.
 XCC vg cz sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XRZ1 cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=20

@@ -1,12 +1,13 @@
 # sibvref
 
 sibvref is a sub-1 V bandgap reference for the ADC of a SKY130 microcontroller. It gives the ADC a
-0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and
-a test port through which the production tester reads the diode, amplifier and output nodes one at
-a time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws 25.6 uA with the
-port off (startup bench at tt, extracted core). A small synthesisable controller, sibvref_tac, opens the test port when the tester sends
-its key. The core (diodes, resistors, mirror and amplifier) is drawn, and every transistor row below
-runs on its extracted netlist. The user guide is the datasheet, `doc/datasheet.md`.
+0.600 V reference by Banba's resistor division, a temperature voltage (the VBE of a unit pnp), and a
+test port through which the production tester reads the diode, amplifier and output nodes one at a
+time. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and draws 25.6 uA with the port
+off (startup bench at tt, extracted core). A small synthesisable controller, sibvref_tac, opens the
+test port when the tester sends its key. The core (diodes, resistors, mirror and amplifier) is
+drawn, and every transistor row below runs on its extracted netlist. The user guide is the
+datasheet, `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -33,61 +34,69 @@ so k = 21/43. R_low is four units in series with the lower part of a 24-unit str
 shunt, and the 16 taps sit on the string's upper 16 nodes. The selected tap drives only the
 amplifier's gate, so moving it changes R_low, the PTAT term, alone.
 
-Each mirror unit has ten resistor units (0.3 V) of source degeneration. It cuts the units' current
-mismatch by about 3.4 without more gate area on vg, which is what keeps the untrimmed spread at
-2.5% at 3 sigma (dc row, 30 samples at tt, extracted core).
+Trim moves only the PTAT term, so any error before trim that is not PTAT becomes slope after
+trim, about 5.6 ppm/C for each mV. The matched parts are sized for that. Each mirror unit is
+120 um2 (W = 15 um, L = 8 um) with 0.3 V of source degeneration, made of two parallel strings of
+twenty resistor units so that the strings' own mismatch stays small. The untrimmed spread is
+1.6% at 3 sigma (dc row, 30 samples at tt, extracted core), and every one of the trim bench's 30
+mismatch samples meets the Vref window, 60 ppm/C and 3 C together after trim (trim_yield row).
 
-The amplifier is a folded two-stage design: a pfet_01v8_lvt pair folds into NMOS sinks and
-cascodes onto a PMOS load to vdd, and a PMOS second stage with an NMOS sink drives vg, with the
-Miller capacitor from vg to the first stage's output. Its output is therefore referred to vdd at
-every frequency, so the mirror's source-gate voltage does not carry supply ripple and the supply
-rejection no longer rests on the loop gain alone.
+The amplifier is a folded two-stage design: a pfet_01v8_lvt pair of 4160 um2 a device folds into
+NMOS sinks (four L = 20 um devices in series) and cascodes onto a PMOS load to vdd, and a PMOS
+second stage with an NMOS sink drives vg, with a 7.2 pF Miller capacitor from vg to the first
+stage's output. Its output is therefore referred to vdd at every frequency, so the mirror's
+source-gate voltage does not carry supply ripple and the supply rejection does not rest on the
+loop gain alone. The tail and the sink bias copy one bias at the same length, so the folding ratio
+holds over temperature, and the offset drifts by about 30 uV sigma from -40 to 125 C
+(review_mismatch, 30 samples at tt, schematic).
 
 ## Results
 
 Figures from `signoff run signoff/sibvref.toml` at the five sign-off corners. In every transistor
 row the core is the netlist extracted from its layout (capacitance only), and the start-up, tap
-selector and test port are schematic. signoff labels such rows "on the schematic", because not every block has a
-layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high), ff (1.98 V, 125 C,
-passives low), fs (1.62 V, 125 C, passives high) and sf (1.62 V, -40 C, passives low). A row with a
-temperature in its name is run at each corner's process and supply at that temperature.
+selector and test port are schematic. signoff labels such rows "on the schematic", because not every
+block has a layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high), ff (1.98 V,
+125 C, passives low), fs (1.62 V, 125 C, passives high) and sf (1.62 V, -40 C, passives low). A row
+with a temperature in its name is run at each corner's process and supply at that temperature.
 
 | Row | Limit | tt | ss | ff | fs | sf | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 600.15 | 599.33 | 599.56 | 599.42 | 600.31 | trim | extracted |
-| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.7 | 22.2 | 19.4 | 23.9 | 24.1 | trim | extracted |
-| Temperature error after a two-point fit (C) | at most 3 | 2.12 | 2.19 | 2.10 | 2.26 | 2.02 | trim | extracted |
-| Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | trim | extracted |
-| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 101 | 94 | 111 | 96 | 128 | noise | extracted |
-| PSRR at 1 kHz (dB) | at least 45 | 74.6 | 70.5 | 75.0 | 66.8 | 53.9 | psrr | extracted |
-| Worst PSRR from 10 Hz to 1 MHz (dB) | at least 40 | 48.2 | 50.4 | 45.6 | 49.4 | 45.8 | psrr | extracted |
-| Vref excursion for a 100 mV supply step, 1 us edges (mV) | at most 1 | 0.35 | 0.30 | 0.42 | 0.32 | 0.44 | supply_step | extracted |
-| Vref shift with the port on, at 125 C (uV) | at most 500 | 109 | 120 | 90 | 114 | 97 | port | extracted |
-| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.32 | 0.49 | 0.26 | 1.83 | 0.24 | port | extracted |
-| Test-port output with the port off (mV) | at most 1 | 0.035 | 0.034 | 0.035 | 0.031 | 0.042 | port | extracted |
-| Supply current, port off (uA) | at most 30 | 25.6 | | | | | startup | extracted |
+| Vref after trim at 27 C (mV) | 598.5 to 601.5 (599 to 601 at tt) | 600.12 | 599.31 | 599.50 | 599.32 | 600.23 | trim | extracted |
+| Box TC, -40 to 125 C, after trim (ppm/C) | at most 60 | 18.6 | 22.6 | 20.0 | 26.0 | 21.8 | trim | extracted |
+| Temperature error after a two-point fit (C) | at most 3 | 2.18 | 2.26 | 2.14 | 2.25 | 2.09 | trim | extracted |
+| Largest trim step (mV) | at most 1.8 | 1.62 | 1.62 | 1.62 | 1.62 | 1.61 | trim | extracted |
+| Noise, 10 Hz to 100 kHz (uV) | at most 150 | 89 | 84 | 96 | 80 | 120 | noise | extracted |
+| PSRR at 1 kHz (dB) | at least 45 | 71.7 | 69.9 | 70.8 | 62.0 | 50.1 | psrr | extracted |
+| Worst PSRR from 10 Hz to 1 MHz (dB) | at least 40 | 47.5 | 48.4 | 45.3 | 49.6 | 43.0 | psrr | extracted |
+| Vref excursion for a 100 mV supply step, 1 us edges (mV) | at most 1 | 0.39 | 0.37 | 0.48 | 0.33 | 0.60 | supply_step | extracted |
+| Vref shift with the port on, at 125 C (uV) | at most 500 | 107 | 120 | 89 | 120 | 100 | port | extracted |
+| Test-port tracking, six readings, -40 and 125 C (mV) | at most 3 | 0.18 | 0.27 | 0.13 | 0.24 | 0.12 | port | extracted |
+| Test-port output with the port off (mV) | at most 1 | 0.038 | 0.040 | 0.038 | 0.032 | 0.052 | port | extracted |
+| Test-port tracking at fs with the passives low, 1.62 V, 125 C (mV) | at most 3 |  |  |  | 0.16 |  | port (signoff/crossing.toml) | extracted |
+| Supply current, port off (uA) | at most 30 | 25.6 |  |  |  |  | startup | extracted |
 | Reference loop phase margin, broken at the mirror gate (deg) | at least 45 | 80.9 | 90.4 | 70.9 | 81.7 | 77.5 | loop | extracted |
-| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 | | 91.9 | | | | loop | extracted |
+| Loop phase margin at trim codes 0 and 15 (deg) | at least 45 |  | 91.9 |  |  |  | loop | extracted |
 | Test-buffer phase margin, 100 kOhm and 10 pF (deg) | at least 45 | 82.3 | 82.7 | 77.7 | 83.5 | 77.5 | buffer | extracted |
 | Start-up from a 10 us ramp, within 1% (us) | at most 200 | 85.6 | 79.1 | 95.5 | 132.6 | 55.6 | startup | extracted |
 | vtemp against its op over the start-up run's last 50 us (%) | at most 1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | startup | extracted |
 | Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |
 | Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
-| Vref above its final value during a 1 ms ramp (mV) | at most 6 | 2.58 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
-| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 35.6 | 43.8 | 19.6 | 35.3 | 28.0 | startup_dip | extracted |
-| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 2.5 | | | | | dc | extracted |
-| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -197 | | | | | port | extracted |
-| tp_out against Vref after unlock through sibvref_tac (mV) | at most 3 | 0.059 | | | | | system | extracted, RTL |
-| tp_out after a wrong key (mV) | at most 1 | 0.001 | | | | | system | extracted, RTL |
-| Model against the macro, -40 to 125 C (uV) | at most 1500 | 114 | | | | | model | model, extracted |
-| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 65 | | | | | model | model |
+| Vref above its final value during a 1 ms ramp (mV) | at most 6 | 5.21 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
+| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 28.9 | 49.2 | 41.2 | 39.0 | 34.0 | startup_dip | extracted |
+| Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 1.6 |  |  |  |  | dc | extracted |
+| Samples meeting the Vref window, 60 ppm/C and 3 C after trim, 30 samples | at least 0.96 | 1.00 (30 of 30) |  |  |  |  | trim | extracted |
+| Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -129 |  |  |  |  | port | extracted |
+| tp_out against Vref after unlock through sibvref_tac (mV) | at most 3 | 0.029 |  |  |  |  | system | extracted, RTL |
+| tp_out after a wrong key (mV) | at most 1 | 0.001 |  |  |  |  | system | extracted, RTL |
+| Model against the macro, -40 to 125 C (uV) | at most 1500 | 138 |  |  |  |  | model | model, extracted |
+| TC after trim, 3 sigma of 1000 parts (ppm/C, stretch) | at most 150 | 47 |  |  |  |  | model | model |
 | Controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | logic | RTL |
 | Controller setup and hold slack, 50 MHz, 5% derate (ns) | at least 0 | 13.0, 0.24 | | | | | flow | routed |
 | Controller routing, DRC and antenna violations | 0 | 0 | | | | | flow | routed |
 
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match of 276 devices and 27 ports, and Vref of the core alone at
-code 7 within 594 to 606 mV at the five corners (596.7 mV at worst). Its layout is pictured in
+KLayout deck and in Magic, an LVS match of 673 devices and 27 ports, and Vref of the core alone at
+code 7 within 594 to 606 mV at the five corners (596.6 mV at worst, ff). Its layout is pictured in
 `doc/layout.png`. Each run also plants a fault in a copy of the project and sees it caught: the
 amplifier's inputs swapped in the layout script fail LVS.
 
@@ -97,12 +106,15 @@ controller through ngspice's d_cosim on the transistor macro, and from the kit's
 (`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
 start-up detector's pull-up on the wrong net (the start-up from a 1 ms ramp then fails at every
 corner), an inverted trim3 in the tap decoder (the macro then sits 16.7 mV from the model) and the
-controller's key compared on 15 bits. `signoff run signoff/cold.toml` runs the startup and dc
-benches at four cold crossings (fs at 1.62 V, and ss, tt and fs at 1.98 V, all at -40 C). There
-Vref is within 1% of its operating point 58.7 to 91.3 us after a 10 us ramp starts, vtemp ends
-within 0.001% of its own, and the start-up's pull-down carries less than 0.001 nA once the loop
-runs. The one open item is listed in `signoff/pending`: 2.3% of
-parts lie outside the trim reach in the production screen.
+controller's key compared on 15 bits. `signoff run signoff/crossing.toml` holds the test port's
+tracking at fs with the passives low (1.62 V, 125 C), where ve2 sits near 0.43 V.
+`signoff run signoff/cold.toml` runs the startup and dc benches at four cold crossings (fs at
+1.62 V, and ss, tt and fs at 1.98 V, all at -40 C). There Vref is within 1% of its operating
+point 58.7 to 91.3 us after a 10 us ramp starts, vtemp ends within 0.001% of its own, and the
+start-up's pull-down carries less than 0.001 nA once the loop runs. `signoff/pending` is empty: the
+production screen (`make screen`, 2000 parts through the model at tt) finds 0.1% of parts outside
+the trim reach, which covers about 3.2 sigma of the untrimmed spread above 600 mV and 3.9 sigma
+below.
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, characteristics with plots, the trim
 procedure, the test-port protocol, the model and the layout.
@@ -112,9 +124,9 @@ procedure, the test-port protocol, the model and the layout.
 The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with
 its Icarus link for d_cosim, Icarus Verilog, GNU make, Python 3, OpenROAD with Yosys and
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130A kit under `$PDK_ROOT` (default
-`/opt/pdk`). signoff runs KLayout, Magic and netgen for the drawn core. The layout is drawn with gdstk, which `make` installs from PyPI. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+`/opt/pdk`). signoff runs KLayout, Magic and netgen for the drawn core. The layout is drawn with
+gdstk, which `make` installs from PyPI. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, two commands do all the set-up that they need:
 
@@ -139,7 +151,8 @@ Other targets:
 | `make sweeps` | the design-review runs that stay outside CI, results in `doc/design_review.rst` |
 | `make screen` | the production trim-and-screen through the model, 2000 parts at tt, into `build/screen/` |
 | `make plots` | the datasheet's plots from the last sign-off run and screen, into `doc/plots/` |
-| `make crossings` | each block's shortest bench at ss with the passives low and at ff with the passives high, the supply current at the passives-low crossings, and the dc bench over every process, passives corner, supply and temperature, from `benches/review/crossings.toml` |
+| `make crossings` | each block's shortest bench at ss with the passives low and at ff with the passives high, the test port at fs with the passives low, and the dc bench (supply current and the start-up's pull-down) over every process, passives corner, supply and temperature, from `benches/review/crossings.toml` |
+| `make yield` | the trim bench over 60 mismatch samples at tt and 20 at ss and fs on the extracted core, each die listed in `doc/yield.rst` |
 
 `python3 layout/sibvref_core.py --picture` also writes `doc/layout.png`.
 
@@ -174,8 +187,8 @@ Trim is set once at 27 C to bring Vref to 0.600 V, and each step moves only the 
 trim also cancels the first-order slope. A step is about 1.6 mV at every corner and the 16 codes
 span about 23 mV. The nominal part picks code 7 at tt (6 to 8 over the corners, extracted), so code
 7 is the default before trim, and the reach about it is about -10 and +13 mV (trim bench at tt).
-Before trim, Vref at code 7 spreads by 5.0 mV (1 sigma, the trim bench with 30 samples at tt on the
-extracted core, from `make sweeps`).
+Before trim, Vref at code 7 spreads by 2.97 mV (1 sigma, the trim bench with 60 samples at tt on
+the extracted core, from `make yield`, which lists every die in `doc/yield.rst`).
 
 The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 `sibvref.measure.pick_code` (the same function that the production screen uses), and sweeps
@@ -183,11 +196,11 @@ The bench `trim` steps the codes at 27 C, picks the code nearest 600.0 mV with
 vs - va is within 5 mV and va (a conducting Q1) is above 0.3 V. The trim bench redoes a point that
 fails from a 10 us supply ramp, and the plain decks stop with an error.
 
-The buffer has an input offset of about 3 mV sigma (3.5 mV on channel 3 in the port bench's 20
-mismatch samples at 27 C). To read Vref through the port without it, read
-codes 3 and 5 and take the mean: code 5 swaps the buffer's input pair and load, so the offset
-changes sign. The mean keeps the buffer's systematic error, at most 197 uV in 20 mismatch samples
-at 27 C (row `port_mean_error`). The datasheet gives the whole production procedure and the
+The buffer has an input offset of about 2.1 mV sigma on channel 3 (the port bench's 20 mismatch
+samples at 27 C, 5.9 mV at worst). To read Vref through the port without it, read channels 3 and 5
+and take the mean: channel 5 swaps the buffer's input pair and load, so the offset changes sign.
+The mean keeps the buffer's systematic error, at most 129 uV in the same 20 samples (row
+`port_mean_error`). The datasheet gives the whole production procedure and the
 screen's yields.
 
 ## Layout of the repository
@@ -202,5 +215,5 @@ screen's yields.
 | `flow/` | the controller's OpenROAD flow settings, constraints and the script that runs and times it |
 | `tests/` | pytest tests of that code and of the kit's resistor noise; `cases/` holds recorded operating points, `faults/` the planted faults |
 | `tools/` | gm/ID tables and their lookup |
-| `signoff/` | the sign-off configurations (the macro, the drawn core, and the macro at the cold crossings), the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the macro, the drawn core, the macro at the test port's crossing, and the macro at the cold crossings), the copy of the locked limits, and the pending list |
 | `doc/` | the datasheet and its plots (`make_plots.py`), the design review table, the design notes and the layout picture |

@@ -34,10 +34,11 @@ rose to 47.8 dB.
 ## Saturation margins (design review R4)
 
 The margin run at ss, 1.62 V, -40 C gave the amplifier tail 80 mV above saturation against 100 mV,
-and at ff, 1.98 V, 125 C the input pair had 88 mV. A wider, shorter pair (W = 60, L = 3, 0.017 uA/um)
-lowered Vsg for the tail, and a wider load (W = 16, L = 16) lowered the pair's drain. The larger
-load moved the mirror pole down and the phase margin fell to 51 degrees at ss, so the zero resistor
-was raised from one unit to four (40 kOhm), which brought the phase margin back to 64 to 67 degrees.
+and at ff, 1.98 V, 125 C the input pair had 88 mV. A wider, shorter pair (W = 60, L = 3, 0.017
+uA/um) lowered Vsg for the tail, and a wider load (W = 16, L = 16) lowered the pair's drain. The
+larger load moved the mirror pole down and the phase margin fell to 51 degrees at ss, so the zero
+resistor was raised from one unit to four (40 kOhm), which brought the phase margin back to 64 to 67
+degrees.
 
 ## Kit model bins
 
@@ -194,7 +195,12 @@ still finds 2.4% of parts outside the trim reach. The reach is lopsided about th
 each side (28.5 mV) in any case. A balanced reach with the present step would leave about 1.1%
 outside, and a step of 1.76 mV (a 22-unit string) about 0.5%. Either needs a new resistor array.
 Fewer parts outside would need a smaller non-PTAT spread, that is, larger mirror units and
-amplifier pair. This is left open in signoff/pending.
+amplifier pair. This was left open in signoff/pending.
+
+The larger mirror units and amplifier pair of R27 and R30 took the untrimmed spread to 3.2 mV sigma
+(dc, 30 samples at tt, extracted). With the same codes, `make screen` now finds 2 of 2000 parts
+(0.1%) outside the reach, which covers about 3.2 sigma above 600 mV and 3.9 sigma below, and the
+row was taken off signoff/pending.
 
 ## Start-up on slow ramps and dips (design review R21)
 
@@ -341,11 +347,12 @@ measures the source and not the switch.
 The review asks for the loop's phase margin from half to twice the nominal branch current. Below
 about 0.85 times the start-up holds vg, so review_loop_current cannot reach half the current with
 the start-up in place. A version of the bench opened the start-up after the nominal op and walked
-the offset source in small steps, each op starting from the last (fs, schematic). With 5 mV
-steps the first step fell to 7% of nominal with vs - va at 4 mV, and with 2 mV steps the walk had
-fallen to 6% by 10 mV. The ops' gmin and source stepping failed and their transient fallback
-settled near the zero-current point, which is a solution once the start-up is open. The bench was put back to its landed form, with the start-up in place, from 0.85 to about 2
-times the current (doc/design_review.rst, R18).
+the offset source in small steps, each op starting from the last (fs, schematic). With 5 mV steps
+the first step fell to 7% of nominal with vs - va at 4 mV, and with 2 mV steps the walk had fallen
+to 6% by 10 mV. The ops' gmin and source stepping failed and their transient fallback settled near
+the zero-current point, which is a solution once the start-up is open. The bench was put back to its
+landed form, with the start-up in place, from 0.85 to about 2 times the current
+(doc/design_review.rst, R18).
 
 ## Mirror units for the non-PTAT budget (design review R27, R30)
 
@@ -437,6 +444,31 @@ degrees below the schematic: the pair well's 1.37 pF on the tail costs about 2.5
 gate-to-drain fringe and the load nodes most of the rest of the amplifier's 4 degrees, and the
 other leaves about 4 degrees more.
 
+## Extracted core after the amplifier and mirror changes (psrr_band, startup_overshoot, trim_yield)
+
+The first sign-off run on the new core missed three rows of the project's own, each met on the
+schematic:
+- psrr_band: 38.4 dB at sf and 39.6 dB at ff, against 45.4 dB at sf on the schematic, in a valley
+  at 250 to 450 kHz near the loop's unity gain. Deleting groups of extracted capacitors from the
+  sf deck showed no single cause: vt's wiring, vg's, the resistor array's nets and the pair well's
+  1.37 pF on the tail were each worth 1 to 2.5 dB, and all of them together the whole 7 dB. The
+  schematic's margin was too small for the drawn core. A smaller Miller capacitor lost phase
+  margin (35 degrees at 3.2 pF), and 20 zero-resistor units helped ff but cost sf. 7.2 pF with 16
+  units gives at least 42.9 dB at every corner and 80 to 98 degrees of phase margin.
+- startup_overshoot: 7.2 mV at tt on a 1 ms ramp, against 1.8 mV on the schematic. The drawn
+  mirror's fingers (W = 3.75 a unit finger, 2.5 a cascode finger) sit in other model bins than the
+  schematic's single devices, which moves the point where the cascodes of M1 and M2 leave
+  saturation. The vref cascode was narrowed again, from W = 6 to 4.5, which gives 5.2 mV. W = 4
+  gave 2.7 mV but left PSRR at 1 kHz at sf at 48.2 dB. Identical cascodes with the mirror held off
+  at low supply remain the fix at the cause (design review R35).
+- trim_yield: 28 of 30 dice, the same as the landed macro. The untrimmed spread had fallen only
+  from 4.97 to 4.06 mV sigma on the extracted core. Over the 30 dice the slope after trim moved
+  0.69 mV per mV of error before trim, more than the 0.55 of a constant error, and a further
+  1.32 mV sigma of slope did not show at 27 C at all. 300 schematic samples showed the
+  degeneration strings' own mismatch to be a large share of the mirror's: two parallel strings of
+  twenty units a branch took M2 against M1 from 0.328 to 0.263% and Vref from 3.36 to 2.79 mV
+  sigma. With them the row gives 30 of 30 and the spread before trim 3.3 mV sigma (dc bench, 30
+  samples, extracted).
 ## Start-up detector at the cold crossings (startup_cold, startup_pulldown_off)
 
 The detector's pull-up, two pfet_01v8 of W = 0.42, L = 8 in series with their gates on vss,
@@ -450,18 +482,18 @@ DC: det sat at 1.148 V and the pull-down took 52.7 uA from vg with the loop chec
 startup runs at those four crossings had not finished after 30 minutes, since the cycle holds
 the step near a nanosecond. No sign-off corner put -40 C with 1.98 V.
 
-Fix: MS is W = 4 and the pull-up is eight of the same devices in series. The pull-up carries 87
-to 291 nA (170 nA at tt), and the release falls to 0.36 to 0.61 V of sense (review_startup_release
-at the five corners' processes, 1.62 and 1.98 V, -40, 27 and 125 C). The operating sense voltage
-is 0.739 to 0.756 V over the same supplies and temperatures at the nine process and passives
-pairs of benches/review/crossings.toml, so the release is at least 0.13 V below it, at 68 to 82%
-of the branch current at -40 C and 49 to 64% at 125 C. There the pull-down carries at most
-0.034 nA and det sits below 3 mV (dc bench, extracted core, `make crossings`). The supply current at tt falls from 26.07
-to 25.55 uA. The startup bench now limits its step to 10 ns and prints vtemp's error over the
+Fix: MS is W = 4 and the pull-up is eight of the same devices in series. The pull-up carries 87 to
+291 nA (170 nA at tt), and the release falls to 0.36 to 0.61 V of sense (review_startup_release at
+the five corners' processes, 1.62 and 1.98 V, -40, 27 and 125 C). The operating sense voltage is
+0.739 to 0.756 V over the same supplies and temperatures at the nine process and passives pairs of
+benches/review/crossings.toml, so the release is at least 0.13 V below it, at 68 to 82% of the
+branch current at -40 C and 49 to 64% at 125 C. There the pull-down carries at most 0.034 nA and det
+sits below 3 mV (dc bench, extracted core, `make crossings`). The supply current at tt falls from
+26.07 to 25.55 uA. The startup bench now limits its step to 10 ns and prints vtemp's error over the
 run's last 50 us and the detector's last change of state, the dc bench prints the pull-down's
-current, and signoff/cold.toml holds the four crossings. A pull-up of one W = 0.42, L = 1 device
-in a scratch copy leaves the dc rows met at the five corners (2.2 nA at ff) and takes 29 to 46 uA
-at the cold crossings with Vref 1.6 to 4.4% high and the loop check passed, and a W = 4, L = 0.5
+current, and signoff/cold.toml holds the four crossings. A pull-up of one W = 0.42, L = 1 device in
+a scratch copy leaves the dc rows met at the five corners (2.2 nA at ff) and takes 29 to 46 uA at
+the cold crossings with Vref 1.6 to 4.4% high and the loop check passed, and a W = 4, L = 0.5
 pull-up fails the pull-down row at every corner.
 
 Tried and not kept, all at fs, 1.62 V, -40 C and tt on the extracted core with a 10 ns step:
@@ -490,9 +522,13 @@ starts and regulates. Vref is within 1% in 74.3 to 85.8 us, vtemp ends within 0.
 and the detector stops toggling 39.8 to 50.5 us after the ramp starts. The same run at fs and sf
 was not made again with this detector.
 
-The lower release also moved the dc bench's op at ss, sample 1, onto the transient fallback,
-which stopped in that fight (vs - va 47 mV). The dc bench now sets det to 0 V as a nodeset, and
-all 30 samples at ss regulate.
+The lower release also made ngspice's op harder to find. At ss, sample 1, the dc bench's gmin and
+source stepping failed and the transient fallback stopped in the fight above (vs - va 47 mV), and
+the sign-off run's supply_step deck did the same at sf (vs - va 47 mV). That deck gave its supply
+as a PWL source alone, which source stepping cannot ramp. It now has a dc value as the other
+supply-event decks have, and every deck that takes an op of the macro starts with det at 0 V
+(benches/released.inc). All 30 dc samples at ss and the supply step at every corner then
+regulate.
 
 ## Sign of the current return in the loop decks (phase_margin, buffer_phase_margin)
 
@@ -508,12 +544,35 @@ With the sign corrected the reference loop has 70.9 degrees at ff and 80.9 at tt
 had read 80.3 and 89.8, and the buffer 77.5 degrees at worst (sf), where they had read 79.4.
 Every margin in this file above this entry was read with the negated return.
 
+## Figures from earlier circuits in the datasheet and README
+
+The datasheet's and README's tables had been written before the amplifier, the mirror units, the
+resistor array and the test buffer were redesigned. On the present netlists PSRR at 1 kHz at sf is
+50.1 dB (53.9 in the tables), the worst in band 43.0 dB at sf near 500 kHz (45.8), the noise 89,
+96 and 120 uV at tt, ff and sf (101, 111 and 128), the ramp's excursion 5.2 mV at tt (2.58), the
+supply step 0.60 mV at sf (0.44) and the test port's tracking 0.24 mV at fs (1.83). The supply
+rejection sentence claimed 45 dB over the band. The pin table let the ADC's 2 pF capacitor sample
+vtemp, but 2 pF reset to 0 V and connected for 0.6 us through review_adc_vtemp's switch is still
+75 mV low at ss when the switch opens (6.8 mV at fs, 1.9 mV at tt, schematic, the capacitor
+changed in a scratch copy). Every table and figure is now taken from the sign-off run of the
+present circuit or from the run named beside it.
+
 ## Runs not made yet
 
-Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last also at -40
-and 125 C), and for the start-up at ss, fs and sf. The trim and start-up mismatch runs are on the
-extracted core. review_mismatch reads devices by name, so it runs on the schematic only. It has not been run on the trim bench at the
-other corners, nor on the new supply-step, ramp and dip benches. The crossings of the passives
-against the transistors were run once by ``make crossings`` (doc/design_review.rst). The
-production screen was run again with the folded amplifier (2.3% outside the reach), but its model
-still draws the diodes' mismatch as a 27 C shift.
+Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last at -40, 27 and
+125 C in one run a sample), on the trim bench at ss and fs (`make yield`), and for the start-up at
+ss with the present detector (at fs and sf only with the earlier one). The trim and start-up
+mismatch runs are on the extracted core. review_mismatch reads
+devices by name, so it runs on the schematic only. Mismatch has not been run on the supply-step,
+ramp and dip benches. The production screen's model still draws the diodes' mismatch as a 27 C
+shift and the amplifier's offset as a constant, so its TC yield is an estimate.
+
+## vtemp sampling bench timed the switch's opening (review_adc_vtemp)
+
+The bench gave the time after which vtemp stayed within 0.29 mV of its rest value, over a window
+that ran on past the switch's opening. The opening gate edge kicks vtemp by about 0.85 mV at tt for
+some 50 ns, so its "0.51 to 0.55 us" was the end of that kick, while the capacitor had settled
+well before. The bench now reads vtemp and the capacitor at the instant the switch starts to open
+and times the capacitor's settling only while it is connected, with the connection time
+(t_connect, 0.6 us) and the capacitor's side (c_side, 1 pF) as parameters. At 0.5 us the 1 pF
+sample does not settle at ss (0.72 mV low), and the run's post fails there.
