@@ -219,7 +219,7 @@ crossings`` (on the extracted core), and their results are recorded in the last 
      - The model takes each code's tap from the resistor array's design, not from a measurement.
        The planted fault ``trim3_inverted`` inverts trim3 in the decoder's script and netlist.
      - ``trim3_inverted`` in CI: the model picks code 7, the macro senses tap 15 there and sits
-       16.7 mV away, so ``model_agreement`` fails.
+       16.6 mV away, so ``model_agreement`` fails.
    * - R18
      - medium
      - With 160 um2 mirror units the loop oscillated in a large-signal cycle at currents above
@@ -290,10 +290,10 @@ integrator would use it, and from a review of the revised plan. Figures marked e
        each run ends with the loop check and Vref against its op. A 10 ms ramp and a 100 us sag
        to 1.3 V run in ``make sweeps``.
      - ``startup_slow_ramp`` (0 us after the ramp at every corner) and ``startup_dip`` (at most
-       43.8 us, ss) rows, extracted. The planted fault ``startup_pullup`` now points at
-       ``startup_slow_ramp`` and fails it at every corner (300.6 to 301.0 us). Applied to a
-       scratch copy, the same fault also fails ``startup_dip`` at both levels at every corner
-       (300.1 to 300.3 us, schematic).
+       49.6 us, ss) rows, extracted. The planted fault ``startup_pullup`` now points at
+       ``startup_slow_ramp`` and fails it at every corner (300.9 to 301.6 us). Applied to a
+       scratch copy with the earlier start-up detector, the same fault also failed
+       ``startup_dip`` at both levels at every corner (300.1 to 300.3 us, schematic).
    * - R22
      - medium
      - While vdd rose through 1.2 to 1.4 V, Vref ran up to 114 mV above its final value at ss on a
@@ -485,7 +485,7 @@ These findings of the same reviews are left to later changes, each with its rule
    * - R36
      - The second stage's sink takes its bias from a branch that does not follow the current that
        the loop is correcting, and a row bounds the excursion after dips to 0.5, 0.8 and 1.0 V to
-       6 mV. With the present amplifier Vref runs 200 mV above its final value after the 0.5 V dip
+       6 mV. With the present amplifier Vref runs 197 mV above its final value after the 0.5 V dip
        at ff (86.6 mV with the landed amplifier, 317.8 mV with a 4.6 pF Miller capacitor).
    * - R41
      - The mean of vref under 50 mV of 10 MHz supply ripple moves by at most 0.29 mV.

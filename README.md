@@ -82,7 +82,7 @@ with a temperature in its name is run at each corner's process and supply at tha
 | Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |
 | Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
 | Vref above its final value during a 1 ms ramp (mV) | at most 6 | 5.21 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
-| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 28.9 | 49.2 | 41.2 | 39.0 | 34.0 | startup_dip | extracted |
+| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 28.9 | 49.6 | 41.2 | 39.0 | 34.0 | startup_dip | extracted |
 | Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 1.6 |  |  |  |  | dc | extracted |
 | Samples meeting the Vref window, 60 ppm/C and 3 C after trim, 30 samples | at least 0.96 | 1.00 (30 of 30) |  |  |  |  | trim | extracted |
 | Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -129 |  |  |  |  | port | extracted |
@@ -105,7 +105,7 @@ controller rows come from Icarus (`rtl/sibvref_tac.sv` and its testbenches), fro
 controller through ngspice's d_cosim on the transistor macro, and from the kit's OpenROAD flow
 (`flow/`). Each run of signoff/sibvref.toml plants three faults in a copy and sees them caught: the
 start-up detector's pull-up on the wrong net (the start-up from a 1 ms ramp then fails at every
-corner), an inverted trim3 in the tap decoder (the macro then sits 16.7 mV from the model) and the
+corner), an inverted trim3 in the tap decoder (the macro then sits 16.6 mV from the model) and the
 controller's key compared on 15 bits. `signoff run signoff/crossing.toml` holds the test port's
 tracking at fs with the passives low (1.62 V, 125 C), where ve2 sits near 0.43 V.
 `signoff run signoff/cold.toml` runs the startup and dc benches at four cold crossings (fs at

@@ -95,7 +95,7 @@ signoff/sibvref.toml`.
 | Start-up pull-down current in operation (nA) | at most 100 | < 0.001 | < 0.001 | 0.027 | 0.007 | < 0.001 | dc | extracted |
 | Start-up from a 1 ms ramp, within 1% after the ramp ends (us) | at most 200 | 0 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
 | Vref above its final value during a 1 ms ramp (mV) | at most 6 | 5.21 | 0 | 0 | 0 | 0 | startup_ramp | extracted |
-| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 28.9 | 49.2 | 41.2 | 39.0 | 34.0 | startup_dip | extracted |
+| Recovery after a 10 us dip to 0.5 V or 1.0 V, within 1% (us) | at most 200 | 28.9 | 49.6 | 41.2 | 39.0 | 34.0 | startup_dip | extracted |
 | Untrimmed spread, 3 sigma of 30 samples (%, stretch) | at most 5 | 1.6 |  |  |  |  | dc | extracted |
 | Samples meeting the Vref window, 60 ppm/C and 3 C after trim, 30 samples | at least 0.96 | 1.00 (30 of 30) |  |  |  |  | trim | extracted |
 | Mean of channels 3 and 5 against Vref, 27 C, 20 mismatch samples (uV) | -300 to 300 | -129 |  |  |  |  | port | extracted |
@@ -194,7 +194,7 @@ example for a brown-out comparator.
 | 10 ms ramp (V) | 1.40 | 1.49 | 1.49 | 1.44 | 1.58 | review_slow_ramp, schematic |
 
 A dip of the supply to 0.5 V or 1.0 V for 10 us, with 3 us edges, is followed by Vref within 1% in
-at most 49 us and within 0.29 mV in at most 81 us after the supply returns (startup_dip, extracted).
+at most 50 us and within 0.29 mV in at most 81 us after the supply returns (startup_dip, extracted).
 After the 0.5 V dip Vref first runs up to 197 mV above its final value at ff and 19 mV at fs while
 the loop recovers, because the amplifier's output sink follows the mirror current that the loop is
 correcting. At the other corners and dips the overshoot is below 0.5 mV. Do not use Vref for about
