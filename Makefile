@@ -103,8 +103,8 @@ sweeps: setup layout
 
 # Runs outside CI: each block's shortest bench at the crossings of the passives against the
 # transistors (configuration benches/review/crossings.toml)
-# Each line runs whatever the one before printed, because rows set at tt alone are also judged
-# at the crossings, and their misses are part of the record.
+# The first two runs go on past a missed row: rows set at tt alone are also judged at the
+# crossings, and their misses there are part of the record.
 crossings: setup layout
 	@mkdir -p build/sweeps
 	-signoff sim benches/review/crossings.toml dc loop buffer port startup psrr supply_step startup_ramp --corner ss_low,ff_high \

@@ -184,8 +184,8 @@ crossings`` (on the extracted core), and their results are recorded in the last 
        m VT ln 8 would turn into 2.3 to 4.6 mV at vref.
      - The model bench measures VBE of Q1 and the eight Q2 units against current at each
        temperature and solves the loop for the diode currents. The excess of dVBE over VT ln 8 at
-       the operating currents is 0.55, 0.73 and 1.15 mV at -40, 27 and 125 C. The offset enters
-       with k + m (5.36), and with the diode currents moving its whole gain is 5.87.
+       the operating currents is 0.55, 0.74 and 1.16 mV at -40, 27 and 125 C. The offset enters
+       with k + m (5.36), and with the diode currents moving its whole gain is 5.86.
      - ``model_agreement`` row at tt: 138 uV worst from -40 to 125 C against the extracted macro.
        The first model left out the leakage that the tap selector draws from the taps at 125 C and
        missed by 1.1 mV there (doc/notes.md); the leakage is now measured and modelled.
@@ -235,9 +235,9 @@ crossings`` (on the extracted core), and their results are recorded in the last 
        where Vref would pass 1 V, and at 0.69 times the start-up still pulls vg, so the loop gain
        stays below unity. Below the start-up's release the current is a state of the start-up,
        which the 30-sample start-up runs cover (R1). Outside CI,
-       ``review_pulldown``: with the amplifier driven to its full pull-up on vg (29 to 67 uA from
-       the second-stage PMOS), the start-up's pull-down still holds vg at 47 to 176 mV at the five
-       corners, so the mirror is fully on.
+       ``review_pulldown`` (schematic): with the amplifier driven to its full pull-up on vg, the
+       start-up's pull-down still holds vg at 37 to 140 mV at the five corners (29 to 59 uA drawn
+       in all), so the mirror is fully on.
 
 Review of the landed macro
 --------------------------
@@ -445,13 +445,13 @@ after trim, are closed here with them. R35, R36, R41 and R42 are later work (see
        the start-up's from ``review_pulldown``.
      - Reading ip/ against an operating point at tt (schematic): pair 1.51 uA a side, sinks
        1.97 uA, load and cascodes 0.47 uA, second stage 3.31 uA, macro 26.36 uA.
-       ``review_pulldown`` (schematic): the start-up holds vg at 37 to 140 mV against the second
-       stage at full drive (29 to 59 uA drawn in all) at the five corners.
+       ``review_pulldown``: see R18.
 
 Later work
 ----------
 
-These findings of the same reviews are left to later changes, each with its rule.
+These findings of the same reviews are left to later changes, each with its rule. Those with a
+figure not yet built or met stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -111,10 +111,12 @@ tracking at fs with the passives low (1.62 V, 125 C), where ve2 sits near 0.43 V
 `signoff run signoff/cold.toml` runs the startup and dc benches at four cold crossings (fs at
 1.62 V, and ss, tt and fs at 1.98 V, all at -40 C). There Vref is within 1% of its operating
 point 58.7 to 91.3 us after a 10 us ramp starts, vtemp ends within 0.001% of its own, and the
-start-up's pull-down carries less than 0.001 nA once the loop runs. `signoff/pending` is empty: the
-production screen (`make screen`, 2000 parts through the model at tt) finds 0.1% of parts outside
-the trim reach, which covers about 3.2 sigma of the untrimmed spread above 600 mV and 3.9 sigma
-below.
+start-up's pull-down carries less than 0.001 nA once the loop runs. Every row of the specification
+is met. The production screen (`make screen`, 2000 parts through the model at tt) finds 0.1% of
+parts outside the trim reach, which covers about 3.2 sigma of the untrimmed spread above 600 mV and
+3.9 sigma below. `signoff/pending` lists the design review's later work that is not built yet: the
+dip overshoot bound, the port reading at every corner, the ripple run, the screen's accept step and
+the model's mismatch terms.
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, characteristics with plots, the trim
 procedure, the test-port protocol, the model and the layout.

@@ -469,6 +469,7 @@ schematic:
   twenty units a branch took M2 against M1 from 0.328 to 0.263% and Vref from 3.36 to 2.79 mV
   sigma. With them the row gives 30 of 30 and the spread before trim 3.3 mV sigma (dc bench, 30
   samples, extracted).
+
 ## Start-up detector at the cold crossings (startup_cold, startup_pulldown_off)
 
 The detector's pull-up, two pfet_01v8 of W = 0.42, L = 8 in series with their gates on vss,
@@ -553,17 +554,21 @@ resistor array and the test buffer were redesigned. On the present netlists PSRR
 supply step 0.60 mV at sf (0.44) and the test port's tracking 0.24 mV at fs (1.83). The supply
 rejection sentence claimed 45 dB over the band. The pin table let the ADC's 2 pF capacitor sample
 vtemp, but 2 pF reset to 0 V and connected for 0.6 us through review_adc_vtemp's switch is still
-75 mV low at ss when the switch opens (6.8 mV at fs, 1.9 mV at tt, schematic, the capacitor
-changed in a scratch copy). Every table and figure is now taken from the sign-off run of the
-present circuit or from the run named beside it.
+72.5 mV low at ss when the switch opens (6.4 mV at fs, 1.8 mV at tt; review_adc_vtemp with
+c_side=31.6, schematic). Every table and figure is now taken from the sign-off run of the present
+circuit or from the run named beside it. The sign-off run after every op started with the start-up
+released moved the 0.5 V dip's recovery at ss from 49.2 to 49.6 us.
+
+The trim_reach row came off signoff/pending (see "Trim reach (screen)"), and the design review's
+later work that carries a figure not yet built or met went onto it, each under its own key.
 
 ## Runs not made yet
 
 Mismatch has been run at tt (dc, trim, port and the review_mismatch bench, the last at -40, 27 and
 125 C in one run a sample), on the trim bench at ss and fs (`make yield`), and for the start-up at
 ss with the present detector (at fs and sf only with the earlier one). The trim and start-up
-mismatch runs are on the extracted core. review_mismatch reads
-devices by name, so it runs on the schematic only. Mismatch has not been run on the supply-step,
+mismatch runs are on the extracted core. review_mismatch reads devices by name, so it runs on the
+schematic only. Mismatch has not been run on the supply-step,
 ramp and dip benches. The production screen's model still draws the diodes' mismatch as a 27 C
 shift and the amplifier's offset as a constant, so its TC yield is an estimate.
 
